@@ -1,0 +1,343 @@
+# ----------------------------------------------------------------------------
+# bench.py  Command benches of the whole amplifier
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from lna import rf, spice, trim
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# S21 at 27 GHz, typical corner, 27 C, nominal supplies, code 16. The trim
+# bench prints it as s21_code16_db; renew it whenever the circuit changes.
+G_NOM_DB       = 25.673
+
+F_TRIM         = 27e9
+F_BAND         = (25e9, 29e9)
+F_STABILITY    = (0.1e9, 100e9)
+SWEEP_POINTS   = 1000
+NOMINAL_VDD    = 1.5
+NOMINAL_VDD1   = 1.2
+TRIM_TEMP      = 27.0
+DRIFT_TEMPS    = (-40.0, 27.0, 125.0)
+STABILITY_CODES = (0, 8, 24, 31)
+IREF_AMPS      = 20e-6
+TONE_VOLTS     = 0.02
+SETTLE_NS      = 300.0
+TONE_NS        = 1.2
+FIT_CYCLES     = 16
+RAMP_NS        = 1.0
+STEP_PS        = 0.5
+MAX_STEP_NS    = 1
+PACE_PS        = 1
+SETTLE_BAND    = 0.01
+Q2_PROBES      = [f"@q.xlna.xs2.xq2_{index}.qnpn13g2[ic]" for index in range(1, 5)]
+
+
+class BenchError(Exception):
+    """A bench that cannot give a trustworthy figure."""
+
+
+# ----------------------------------------------------------------------------
+# Conditions from the sign-off tool
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Conditions:
+    header:  str
+    netlist: str
+    folder:  str
+    corner:  str
+    temp:    float
+    vdd:     float
+    vdd1:    float
+
+    @classmethod
+    def from_environment(cls):
+        names = ("HEADER", "NETLIST", "DIR", "CORNER", "TEMP", "VDD", "VDD1")
+        missing = [name for name in names if not os.environ.get("SIGNOFF_" + name)]
+        if missing:
+            raise BenchError("not set: " + ", ".join("SIGNOFF_" + name for name in missing))
+        value = lambda name: os.environ["SIGNOFF_" + name]
+        return cls(value("HEADER"), value("NETLIST"), value("DIR"), value("CORNER"),
+                   float(value("TEMP")), float(value("VDD")), float(value("VDD1")))
+
+
+# ----------------------------------------------------------------------------
+# Deck assembly
+# ----------------------------------------------------------------------------
+
+def code_bits(code):
+    if not 0 <= code <= 31:
+        raise BenchError(f"code {code} is outside 0..31")
+    return [(code >> bit) & 1 for bit in range(5)]
+
+
+def drivers(code, vdd, start_ns=None):
+    """Trim pins at 0 or VDD through 1 kohm, stepping up 100 ps after start_ns."""
+    lines = []
+    for bit, level in enumerate(code_bits(code)):
+        if start_ns is None or not level:
+            source = f"dc {vdd * level}"
+        else:
+            source = f"pwl(0 0 {start_ns}n 0 {start_ns + 0.1}n {vdd})"
+        lines += [f"vd{bit} dsrc{bit} 0 {source}", f"rd{bit} dsrc{bit} d{bit} 1k"]
+    return lines
+
+
+def reference(ramp_ns=None):
+    """IREF, PTAT through 20 uA at 27 C, with 1 Mohm of output resistance."""
+    scale = f"*min(time/{ramp_ns}n,1)" if ramp_ns else ""
+    return [f"biref 0 iref i={{{IREF_AMPS}*(temper+273.15)/300.15{scale}}}",
+            "rirefout iref 0 1meg"]
+
+
+def ports(kind):
+    pads = ["cpadin rfin 0 40f", "cpadout rfout 0 40f"]
+    if kind == "sp":
+        return pads + ["vin rfin 0 dc 0 ac 1 portnum 1 z0 50",
+                       "vout rfout 0 dc 0 ac 0 portnum 2 z0 50"]
+    if kind == "noise":
+        # The load is noiseless so that .noise counts the amplifier alone.
+        return pads + ["vin src 0 dc 0 ac 1", "rsource src rfin 50",
+                       "rload rfout 0 50 noisy=0"]
+    if kind in ("tone", "quiet"):
+        volts = TONE_VOLTS if kind == "tone" else 0
+        return pads + [f"vin src 0 dc 0 sin(0 {volts} {F_TRIM} {SETTLE_NS}n)",
+                       "rsource src rfin 50", "rload rfout 0 50"]
+    raise BenchError(f"unknown port kind {kind}")
+
+
+def pacing(start_ns, length_ns):
+    """A dummy source whose corners cap the time step at PACE_PS while the tone runs.
+
+    With long steps the trapezoidal rule detunes the 27 GHz networks (about 5 %
+    at 8 points a cycle), and a global step limit would make the start-up slow.
+    """
+    count = int(round(length_ns * 1000 / PACE_PS))
+    corners = " ".join(f"{start_ns + index * PACE_PS / 1000:.4f}n {index % 2}" for index in range(count + 1))
+    return [f"vpace pace 0 pwl(0 0 {corners})", "rpace pace 0 1k"]
+
+
+def deck(conditions, title, body, temp, vdd, vdd1, control):
+    lines = [f"* segura-ka {title}",
+             f'.include "{conditions.header}"',
+             f'.include "{conditions.netlist}"',
+             f'.include "{ROOT}/circuits/ind_q15.spice"',
+             f'.include "{ROOT}/circuits/lna.spice"',
+             f".temp {temp}",
+             "xlna rfin rfout iref d0 d1 d2 d3 d4 vdd1 vdd 0 lna",
+             *body,
+             ".control",
+             *control,
+             ".endc",
+             ".end", ""]
+    return "\n".join(lines)
+
+
+def supplies(vdd, vdd1, ramp_ns=None):
+    if ramp_ns:
+        return [f"vsupply vdd 0 pwl(0 0 {ramp_ns}n {vdd})",
+                f"vsupply1 vdd1 0 pwl(0 0 {ramp_ns}n {vdd1})"]
+    return [f"vsupply vdd 0 dc {vdd}", f"vsupply1 vdd1 0 dc {vdd1}"]
+
+
+# ----------------------------------------------------------------------------
+# Analyses
+# ----------------------------------------------------------------------------
+
+class Amplifier:
+    def __init__(self, conditions):
+        self.conditions = conditions
+        self.runs = 0
+        self.gains = {}
+
+    def _run(self, name, text, require=()):
+        self.runs += 1
+        return spice.run(text, self.conditions.folder, f"{name}_{self.runs:02d}", require=require)
+
+    def static(self, code, temp, vdd, vdd1):
+        return supplies(vdd, vdd1) + reference() + drivers(code, vdd)
+
+    def s21_db(self, code, temp, vdd, vdd1):
+        key = (code, temp, vdd, vdd1)
+        if key not in self.gains:
+            self.gains[key] = self._s21_db(code, temp, vdd, vdd1)
+        return self.gains[key]
+
+    def _s21_db(self, code, temp, vdd, vdd1):
+        body = self.static(code, temp, vdd, vdd1) + ports("sp")
+        control = [f"sp lin 1 {F_TRIM} {F_TRIM}", "let s21_27 = db(s_2_1)", "print s21_27"]
+        text = deck(self.conditions, f"S21 at code {code}", body, temp, vdd, vdd1, control)
+        return self._run("s21", text, require=["s21_27"]).values["s21_27"]
+
+    def sweep(self, code, temp, vdd, vdd1):
+        name = f"sweep_{code}_{self.runs + 1:02d}.s2p"
+        body = self.static(code, temp, vdd, vdd1) + ports("sp")
+        control = [f"sp lin {SWEEP_POINTS} {F_STABILITY[0]} {F_STABILITY[1]}",
+                   "let Rbase = 50", f"wrs2p {name}"]
+        text = deck(self.conditions, f"S parameters at code {code}", body, temp, vdd, vdd1, control)
+        self._run("sweep", text)
+        return rf.read_touchstone(os.path.join(self.conditions.folder, name), min_points=SWEEP_POINTS)
+
+    def noise_figure(self, code, temp, vdd, vdd1):
+        body = self.static(code, temp, vdd, vdd1) + ports("noise")
+        control = [f"noise v(rfout) vin lin 1 {F_TRIM} {F_TRIM}", "setplot noise1",
+                   "let inoise_27 = inoise_spectrum", "print inoise_27"]
+        text = deck(self.conditions, f"noise at code {code}", body, temp, vdd, vdd1, control)
+        density = self._run("noise", text, require=["inoise_27"]).values["inoise_27"]
+        return rf.noise_figure_db(density, 50.0, temp)
+
+    def powerup(self, code, temp, vdd, vdd1, tone):
+        """Transient from zero supplies; the tone starts once the bias has settled."""
+        stop = SETTLE_NS + (TONE_NS if tone else 0.0)
+        name = f"powerup_{self.runs + 1:02d}.txt"
+        body = (supplies(vdd, vdd1, RAMP_NS) + reference(RAMP_NS) + drivers(code, vdd, RAMP_NS)
+                + ports("tone" if tone else "quiet"))
+        probes = ["v(rfout)", "v(xlna.vbias)", "i(vsupply)", "i(vsupply1)", *Q2_PROBES]
+        if tone:
+            body += pacing(SETTLE_NS, TONE_NS)
+        control = ["save " + " ".join(probes),
+                   f"tran {STEP_PS}p {stop}n 0 {MAX_STEP_NS}n",
+                   f"wrdata {name} " + " ".join(probes)]
+        text = deck(self.conditions, f"power-up at code {code}", body, temp, vdd, vdd1, control)
+        self._run("powerup", text)
+        columns = rf.read_columns(os.path.join(self.conditions.folder, name), probes, min_rows=100)
+        return columns
+
+    def trim(self):
+        c = self.conditions
+        measure = lambda code: self.s21_db(code, TRIM_TEMP, NOMINAL_VDD, NOMINAL_VDD1)
+        return trim.search(measure, G_NOM_DB)
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def report(**figures):
+    for name, value in figures.items():
+        if isinstance(value, float) and not math.isfinite(value):
+            raise BenchError(f"{name} is {value}")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def bench_trim(amplifier):
+    result = amplifier.trim()
+    nominal = amplifier.s21_db(trim.NOMINAL_CODE, TRIM_TEMP, NOMINAL_VDD, NOMINAL_VDD1)
+    report(code=result.code, s21_db=result.s21_db, error_db=result.error_db,
+           clamped=result.clamped, codes_measured=len(result.measured), s21_code16_db=nominal)
+    return result
+
+
+def bench_amp(amplifier):
+    c = amplifier.conditions
+    result = amplifier.trim()
+    network = amplifier.sweep(result.code, c.temp, c.vdd, c.vdd1)
+    band = rf.in_band(network, *F_BAND)
+    s21 = rf.s_db(band, 2, 1)
+    s11 = rf.s_db(band, 1, 1)
+    trimmed = rf.stability(network, *F_STABILITY)
+
+    # Stability over the codes that production trim and users can set
+    worst_k, worst_delta = (trimmed["k_min"], result.code, trimmed["k_min_hz"]), \
+                           (trimmed["delta_max"], result.code, trimmed["delta_max_hz"])
+    for code in STABILITY_CODES:
+        if code == result.code:
+            continue
+        figures = rf.stability(amplifier.sweep(code, c.temp, c.vdd, c.vdd1), *F_STABILITY)
+        if figures["k_min"] < worst_k[0]:
+            worst_k = (figures["k_min"], code, figures["k_min_hz"])
+        if figures["delta_max"] > worst_delta[0]:
+            worst_delta = (figures["delta_max"], code, figures["delta_max_hz"])
+
+    columns = amplifier.powerup(result.code, c.temp, c.vdd, c.vdd1, tone=False)
+    power = power_figures(columns, c.vdd, c.vdd1, SETTLE_NS)
+    report(code=result.code,
+           s21_min_db=float(s21.min()), s11_max_db=float(s11.max()),
+           k_min=worst_k[0], k_min_code=worst_k[1], k_min_ghz=worst_k[2] / 1e9,
+           k_min_trimmed=trimmed["k_min"],
+           delta_max=worst_delta[0], delta_max_code=worst_delta[1], delta_max_ghz=worst_delta[2] / 1e9,
+           delta_max_trimmed=trimmed["delta_max"],
+           nf_db=amplifier.noise_figure(result.code, c.temp, c.vdd, c.vdd1),
+           **power)
+
+
+def bench_drift(amplifier):
+    c = amplifier.conditions
+    result = amplifier.trim()
+    gains = [amplifier.s21_db(result.code, temp, c.vdd, c.vdd1) for temp in DRIFT_TEMPS]
+    report(code=result.code, s21_cold_db=gains[0], s21_room_db=gains[1], s21_hot_db=gains[2],
+           drift_db=max(gains) - min(gains))
+
+
+def settled(time, values, before_ns):
+    """Final value, overshoot above it in percent, and the time after which it stays within 1 %."""
+    window = (time > (before_ns - 5.0) * 1e-9) & (time <= before_ns * 1e-9)
+    if window.sum() < 3:
+        raise BenchError("too few points before the tone to find the settled bias")
+    final = float(values[window].mean())
+    if final <= 0:
+        raise BenchError(f"VBIAS settles at {final} V")
+    early = time <= before_ns * 1e-9
+    overshoot = max(0.0, float(values[early].max()) - final) / final * 100.0
+    outside = np.nonzero(np.abs(values[early] - final) > SETTLE_BAND * final)[0]
+    settle = float(time[early][outside[-1]]) * 1e9 if len(outside) else 0.0
+    return final, overshoot, settle
+
+
+def tone_amplitude(time, values, frequency, cycles):
+    """Amplitude of the tone over the last whole cycles, with offset and slope removed."""
+    end = time[-1]
+    start = end - cycles / frequency
+    grid = np.linspace(start, end, cycles * 64, endpoint=False)
+    samples = np.interp(grid, time, values)
+    phase = 2 * np.pi * frequency * grid
+    basis = np.column_stack([np.ones_like(grid), grid - start, np.cos(phase), np.sin(phase)])
+    fit, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return float(np.hypot(fit[2], fit[3]))
+
+
+def power_figures(columns, vdd, vdd1, before_ns):
+    time = columns["scale"]
+    window = (time > (before_ns - 5.0) * 1e-9) & (time <= before_ns * 1e-9)
+    supply = -columns["i(vsupply)"][window].mean()
+    supply1 = -columns["i(vsupply1)"][window].mean()
+    q2 = sum(columns[probe][window].mean() for probe in Q2_PROBES)
+    return {"power_mw": (supply * vdd + supply1 * vdd1) * 1e3,
+            "ic1_ma": supply1 * 1e3, "ic2_ma": float(q2) * 1e3}
+
+
+def bench_tone(amplifier):
+    c = amplifier.conditions
+    result = amplifier.trim()
+    columns = amplifier.powerup(result.code, c.temp, c.vdd, c.vdd1, tone=True)
+    time, output, bias = columns["scale"], columns["v(rfout)"], columns["v(xlna.vbias)"]
+    final, overshoot, settle = settled(time, bias, SETTLE_NS)
+    if settle > SETTLE_NS - 5.0:
+        raise BenchError(f"VBIAS is still moving at {settle:.1f} ns, so the tone starts too early")
+    amplitude = tone_amplitude(time, output, F_TRIM, FIT_CYCLES)
+    report(code=result.code, gain_db=20 * math.log10(amplitude / (TONE_VOLTS / 2)),
+           vbias_v=final, vbias_overshoot_pct=overshoot, vbias_settle_ns=settle)
+
+
+BENCHES = {"amp": bench_amp, "trim": bench_trim, "drift": bench_drift, "tone": bench_tone}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print("usage: python -m lna.bench " + "|".join(BENCHES), file=sys.stderr)
+        return 2
+    amplifier = Amplifier(Conditions.from_environment())
+    BENCHES[argv[0]](amplifier)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,11 @@
+# ----------------------------------------------------------------------------
+# conftest.py  Import path for the lna package
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
