@@ -45,7 +45,8 @@ dc vcode 0 31 0.25
 
 *----------------------------------------------------------------------- currents per code
 * A code more than 20 % off its ideal share of the reference current, or a
-* mirror more than 20 % off 1:4, marks a false solution.
+* mirror more than 20 % off 1:4, marks a false solution, and the Error line
+* voids the run.
 let codes     = vector(32)
 let dac_amps  = vector(32)
 let rep_amps  = vector(32)
@@ -57,7 +58,7 @@ while point < 32
   let dac_amps[point]  = i(vsense)[row]
   let rep_amps[point]  = -i(vdd)[row] - i(vsense)[row]
   let bias_volt[point] = v(vbias)[row]
-  if abs(dac_amps[point] * 8 / ((12 + point) * i(vsref)[row]) - 1) > 0.2
+  if abs(dac_amps[point] * 6 / ((5 + point) * i(vsref)[row]) - 1) > 0.2
     let failed = failed + 1
   end
   if abs(rep_amps[point] / (4 * dac_amps[point]) - 1) > 0.2
@@ -66,7 +67,7 @@ while point < 32
   let point = point + 1
 end
 if failed > 0
-  echo "convergence check failed at $&failed points"
+  echo "Error: false DC solution at $&failed points"
 end
 
 *----------------------------------------------------------------------- figures

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # S21 at 27 GHz, typical corner, 27 C, nominal supplies, code 16. The trim
 # bench prints it as s21_code16_db; renew it whenever the circuit changes.
-G_NOM_DB       = 25.673
+G_NOM_DB       = 25.567
 
 F_TRIM         = 27e9
 F_BAND         = (25e9, 29e9)
@@ -38,6 +38,14 @@ MAX_STEP_NS    = 1
 PACE_PS        = 1
 SETTLE_BAND    = 0.01
 Q2_PROBES      = [f"@q.xlna.xs2.xq2_{index}.qnpn13g2[ic]" for index in range(1, 5)]
+
+
+TOP_PORTS      = ["rfin", "rfout", "iref", "d0", "d1", "d2", "d3", "d4", "vdd1", "vdd", "vss"]
+STEP_AMPS      = 5e-6
+STEP_CODES     = (0, 16, 31)
+STEP_AT_NS     = 1.0
+STEP_STOP_NS   = 8.0
+STEP_MAX_PS    = 20
 
 
 class BenchError(Exception):
@@ -125,14 +133,15 @@ def pacing(start_ns, length_ns):
     return [f"vpace pace 0 pwl(0 0 {corners})", "rpace pace 0 1k"]
 
 
-def deck(conditions, title, body, temp, vdd, vdd1, control):
+def deck(conditions, title, body, temp, vdd, vdd1, control, flat=False):
+    amplifier = top_level() if flat else [f'.include "{ROOT}/circuits/lna.spice"',
+                                          "xlna rfin rfout iref d0 d1 d2 d3 d4 vdd1 vdd 0 lna"]
     lines = [f"* segura-ka {title}",
              f'.include "{conditions.header}"',
              f'.include "{conditions.netlist}"',
              f'.include "{ROOT}/circuits/ind_q15.spice"',
-             f'.include "{ROOT}/circuits/lna.spice"',
              f".temp {temp}",
-             "xlna rfin rfout iref d0 d1 d2 d3 d4 vdd1 vdd 0 lna",
+             *amplifier,
              *body,
              ".control",
              *control,
@@ -146,6 +155,29 @@ def supplies(vdd, vdd1, ramp_ns=None):
         return [f"vsupply vdd 0 pwl(0 0 {ramp_ns}n {vdd})",
                 f"vsupply1 vdd1 0 pwl(0 0 {ramp_ns}n {vdd1})"]
     return [f"vsupply vdd 0 dc {vdd}", f"vsupply1 vdd1 0 dc {vdd1}"]
+
+
+def top_level():
+    """The body of the lna subcircuit, with its ports as plain nodes and vss as ground.
+
+    The bias step must reach vbias, which is no port of the macro, so this one
+    bench places the top level's lines directly.
+    """
+    text = (ROOT / "circuits" / "lna.spice").read_text()
+    inside, lines = False, []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "lna"]:
+            if words[2:] != TOP_PORTS:
+                raise BenchError(f"lna ports are {words[2:]}, expected {TOP_PORTS}")
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside:
+            lines.append(line)
+    if not lines:
+        raise BenchError("no lna subcircuit in circuits/lna.spice")
+    return lines + ["vground vss 0 0"]
 
 
 # ----------------------------------------------------------------------------
@@ -210,6 +242,20 @@ class Amplifier:
         self._run("powerup", text)
         columns = rf.read_columns(os.path.join(self.conditions.folder, name), probes, min_rows=100)
         return columns
+
+    def bias_step(self, code, temp, vdd, vdd1):
+        """VBIAS after a small current step with a 50 ps edge, from the operating point."""
+        name = f"step_{self.runs + 1:02d}.txt"
+        edge = 0.05
+        body = (self.static(code, temp, vdd, vdd1) + ports("quiet")
+                + [f"istep 0 vbias pwl(0 0 {STEP_AT_NS}n 0 {STEP_AT_NS + edge}n {STEP_AMPS})"])
+        control = ["save v(vbias)", f"tran 1p {STEP_STOP_NS}n 0 {STEP_MAX_PS}p", f"wrdata {name} v(vbias)"]
+        text = deck(self.conditions, f"bias step at code {code}", body, temp, vdd, vdd1, control, flat=True)
+        result = self._run("step", text)
+        if result.transient_op:
+            raise BenchError("the operating point before the step needed ngspice's transient fallback")
+        columns = rf.read_columns(os.path.join(self.conditions.folder, name), ["v(vbias)"], min_rows=100)
+        return columns["scale"], columns["v(vbias)"]
 
     def trim(self):
         c = self.conditions
@@ -327,7 +373,36 @@ def bench_tone(amplifier):
            vbias_v=final, vbias_overshoot_pct=overshoot, vbias_settle_ns=settle)
 
 
-BENCHES = {"amp": bench_amp, "trim": bench_trim, "drift": bench_drift, "tone": bench_tone}
+def step_response(time, values, at_ns):
+    """Overshoot (percent of the final change) and 2 % settling time after a step at at_ns."""
+    before = values[time < at_ns * 1e-9]
+    if len(before) < 2:
+        raise BenchError("no samples before the step")
+    change = values - before[-1]
+    tail = time > time[-1] - 1e-9
+    final = float(change[tail].mean())
+    if final <= 0:
+        raise BenchError(f"VBIAS moved by {final} V after a rising current step")
+    after = time >= at_ns * 1e-9
+    overshoot = max(0.0, float(change[after].max()) - final) / final * 100.0
+    outside = np.nonzero(np.abs(change[after] - final) > 0.02 * final)[0]
+    settle = (float(time[after][outside[-1]]) * 1e9 - at_ns) if len(outside) else 0.0
+    return overshoot, settle, final
+
+
+def bench_bias_step(amplifier):
+    c = amplifier.conditions
+    worst = None
+    for code in STEP_CODES:
+        time, bias = amplifier.bias_step(code, c.temp, c.vdd, c.vdd1)
+        overshoot, settle, final = step_response(time, bias, STEP_AT_NS)
+        if worst is None or overshoot > worst[0]:
+            worst = (overshoot, code, settle, final)
+    report(overshoot_pct=worst[0], overshoot_code=worst[1], settle_ns=worst[2], step_mv=worst[3] * 1e3)
+
+
+BENCHES = {"amp": bench_amp, "trim": bench_trim, "drift": bench_drift, "tone": bench_tone,
+           "bias_step": bench_bias_step}
 
 
 def main(argv):

@@ -5,7 +5,7 @@
 import math
 from dataclasses import dataclass, field
 
-FIXED          = 12
+FIXED          = 5
 CODE_MIN       = 0
 CODE_MAX       = 31
 PROBE_LOW      = 8

@@ -142,7 +142,7 @@ def test_gain_too_high_steps_down():
 
 def test_neighbour_reuses_the_probe():
     law = GainLaw(curvature=0.05)
-    target = law.gain(23) + 0.2
+    target = law.gain(23) + 0.6 * (law.gain(24) - law.gain(23))
     result = trim.search(law, target)
 
     assert law.calls == [8, 24, 23]

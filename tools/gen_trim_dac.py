@@ -20,8 +20,8 @@ SWITCH_W_PER_UNIT = 0.5    # um
 SWITCH_L          = 0.13   # um
 DIFFUSION         = 0.34   # um
 
-REFERENCE_UNITS   = 8
-FIXED_UNITS       = 12
+REFERENCE_UNITS   = 6
+FIXED_UNITS       = 5
 BITS              = 5
 
 PORTS       = ["iref", "iout", "d0", "d1", "d2", "d3", "d4", "vss"]
@@ -80,8 +80,9 @@ def schematic():
     # reference
     y = -300
     lines += text(FIRST_UNIT_X - 40, y - 140,
-                  "Reference, 8 diode units of 2.5 uA at 20 uA in.\n"
-                  "Units are 1u/4u rather than 2u/2u. At 2.5 uA a 2u/2u unit is in weak inversion, where DIBL\n"
+                  f"Reference, {REFERENCE_UNITS} diode units of 3.33 uA at 20 uA in. With 5 fixed units code 16 gives 70 uA,\n"
+                  "and the top code reaches +4.7 dB of current, enough for the slow corner with HBT mismatch.\n"
+                  "Units are 1u/4u rather than 2u/2u. At 2.5 to 3.3 uA a 2u/2u unit is in weak inversion, where DIBL\n"
                   "lifts the outputs 9 to 20 % above the diode. 1u/4u has the same area, 2 to 6 % error, 1.2 to 1.9 % sigma")
     for index in range(REFERENCE_UNITS):
         x = FIRST_UNIT_X + PITCH_X * index
@@ -90,7 +91,7 @@ def schematic():
     # fixed branch
     y += PITCH_Y
     lines += text(FIRST_UNIT_X - 40, y - 120,
-                  "Fixed 12 units, always on. No switch because the cell has no supply pin")
+                  f"Fixed {FIXED_UNITS} units, always on. No switch because the cell has no supply pin")
     for index in range(FIXED_UNITS):
         x = FIRST_UNIT_X + PITCH_X * index
         lines += nmos(f"MFIX{index + 1}", x, y, UNIT_W, UNIT_L, "iout", "iref", "vss")
