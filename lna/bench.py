@@ -157,13 +157,13 @@ def supplies(vdd, vdd1, ramp_ns=None):
     return [f"vsupply vdd 0 dc {vdd}", f"vsupply1 vdd1 0 dc {vdd1}"]
 
 
-def top_level():
+def top_level(path=ROOT / "circuits" / "lna.spice"):
     """The body of the lna subcircuit, with its ports as plain nodes and vss as ground.
 
     The bias step must reach vbias, which is no port of the macro, so this one
     bench places the top level's lines directly.
     """
-    text = (ROOT / "circuits" / "lna.spice").read_text()
+    text = Path(path).read_text()
     inside, lines = False, []
     for line in text.splitlines():
         words = line.split()
@@ -176,7 +176,7 @@ def top_level():
         elif inside:
             lines.append(line)
     if not lines:
-        raise BenchError("no lna subcircuit in circuits/lna.spice")
+        raise BenchError(f"no lna subcircuit in {path}")
     return lines + ["vground vss 0 0"]
 
 
@@ -282,6 +282,16 @@ def bench_trim(amplifier):
     return result
 
 
+def worst_stability(by_code):
+    """Least K and greatest delta over codes, each as (value, code, frequency in Hz)."""
+    if not by_code:
+        raise BenchError("no code was measured")
+    k_code = min(by_code, key=lambda code: by_code[code]["k_min"])
+    delta_code = max(by_code, key=lambda code: by_code[code]["delta_max"])
+    return ((by_code[k_code]["k_min"], k_code, by_code[k_code]["k_min_hz"]),
+            (by_code[delta_code]["delta_max"], delta_code, by_code[delta_code]["delta_max_hz"]))
+
+
 def bench_amp(amplifier):
     c = amplifier.conditions
     result = amplifier.trim()
@@ -292,16 +302,11 @@ def bench_amp(amplifier):
     trimmed = rf.stability(network, *F_STABILITY)
 
     # Stability over the codes that production trim and users can set
-    worst_k, worst_delta = (trimmed["k_min"], result.code, trimmed["k_min_hz"]), \
-                           (trimmed["delta_max"], result.code, trimmed["delta_max_hz"])
+    by_code = {result.code: trimmed}
     for code in STABILITY_CODES:
-        if code == result.code:
-            continue
-        figures = rf.stability(amplifier.sweep(code, c.temp, c.vdd, c.vdd1), *F_STABILITY)
-        if figures["k_min"] < worst_k[0]:
-            worst_k = (figures["k_min"], code, figures["k_min_hz"])
-        if figures["delta_max"] > worst_delta[0]:
-            worst_delta = (figures["delta_max"], code, figures["delta_max_hz"])
+        if code not in by_code:
+            by_code[code] = rf.stability(amplifier.sweep(code, c.temp, c.vdd, c.vdd1), *F_STABILITY)
+    worst_k, worst_delta = worst_stability(by_code)
 
     columns = amplifier.powerup(result.code, c.temp, c.vdd, c.vdd1, tone=False)
     power = power_figures(columns, c.vdd, c.vdd1, SETTLE_NS)

@@ -67,6 +67,7 @@ def point(ohms):
     return {"r_feed1_ohm": ohms,
             "nf_db": amplifier.noise_figure(CODE, 27.0, bench.NOMINAL_VDD, bench.NOMINAL_VDD1),
             "k_min": stability["k_min"], "k_min_ghz": stability["k_min_hz"] / 1e9,
+            "delta_max": stability["delta_max"],
             "s11_max_db": float(rf.s_db(band, 1, 1).max()),
             "s21_27_db": amplifier.s21_db(CODE, 27.0, bench.NOMINAL_VDD, bench.NOMINAL_VDD1)}
 
@@ -86,6 +87,7 @@ def plot(rows, path):
     stability.semilogx(ohms, [row["k_min"] for row in rows], "s--", color="tab:red")
     stability.set_ylabel("least K, 0.1 to 100 GHz", color="tab:red")
     stability.axhline(1.0, color="tab:red", lw=0.8)
+    stability.set_ylim(0, 1.1 * max(row["k_min"] for row in rows))
     noise.set_title("R_FEED1 sweep, schematic, typical, code 16", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)

@@ -1,0 +1,130 @@
+=========================
+segura-ka design review
+=========================
+
+The plan of segura-ka (segura-ka architecture, all sections) was reviewed
+before design work by reading and hand calculation. The first table keeps
+the findings of that review, the second the cases of a second reading of
+the plan and the specification. Each row gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers
+it. Figures are from the schematic, in ``signoff run signoff/lna.toml`` on
+2026-12-21.
+
+1. First review
+===============
+
+The findings of the first review are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Q1 with an undamped inductive load shows a negative base resistance
+       below the L_D1 resonance, so S11 rises above 0 dB near 20 GHz.
+     - high
+     - Interstage damper of rppd and cap_cmim to ground (55 ohm, 90 fF).
+       R_FEED1 is chosen with the damper in place, and R_FEED2 is no
+       damper.
+     - stability_k, stability_delta and input_match at every corner and
+       temperature; make feed-sweep.
+   * - R2
+     - The trim range ran out at the slow corner.
+     - medium
+     - Range widened, first to (12 + code) x 2.5 uA and then, after the
+       case S2 below, to (5 + code) x IREF/6. Q1, Q2 and Q_REP are built
+       from repeated instances.
+     - gain_trim, gain_trim_mismatch; the trim bench prints the code and
+       whether it clamped.
+   * - R3
+     - A line through codes 8 and 24 against the code itself biases every
+       trim.
+     - low
+     - The search interpolates against 20 log10 of the DAC current in units
+       and tries the neighbour when it misses by more than 0.15 dB.
+     - tests/test_trim.py (log law returns the exact code); trim bench at
+       typical returns code 16.
+   * - R4
+     - Delta at 0.1 GHz is about S11 x S22, near 1 and set by passives.
+     - low
+     - The 0.9 budget applies above 5 GHz. The feed sweep shows delta
+       falling slightly as R_FEED1 rises (0.9995 at 0.5 kohm, 0.9985 at
+       2 kohm).
+     - stability_delta; the amp bench prints the frequency and code of the
+       worst delta.
+   * - R5
+     - .noise counted the 50 ohm load's own noise.
+     - low to medium
+     - The load is noiseless (noisy=0) and the source noise is referred to
+       290 K.
+     - tests/test_rf.py: a matched 7.3 dB pad reads 7.30 dB at 290 K, and a
+       noisy load reads 3 dB more. At 398 K the pad reads 7.30 dB against a
+       source at its own temperature and 8.45 dB against 290 K, which is
+       the IEEE figure of a hot attenuator.
+   * - R6
+     - The replica cancels no self-heating, L_S1 drop or HBT mismatch.
+     - low
+     - These errors are trimmed at 27 C. Q1 runs at 2.59 mA at typical,
+       8 % below the 2.83 mA that the replica ratio gives, and the trim
+       takes that out with the rest.
+     - amp prints ic1_ma and ic2_ma; supply_power; gain_drift.
+   * - R7
+     - The tone bench's start-up was slow.
+     - information
+     - The tone starts at 300 ns. The start-up runs at long steps, and a
+       dummy source caps the step at 1 ps over the tone alone.
+     - tone bench run time, about 8 s a corner.
+
+2. Second review
+================
+
+The cases of the second reading are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The core is never drawn as one macro, so no amplifier row is held on
+       an extracted core, and the wires between leaves are estimates only.
+     - high
+     - Not built yet. The core cell must place and wire the four leaves
+       with pins for the inductors, pass DRC and LVS, and carry every
+       amplifier row on its extraction.
+     - signoff/pending, layout_core.
+   * - S2
+     - Slow corner and HBT mismatch together exceed the upward trim range.
+     - medium
+     - Seen on the schematic: with (12 + code) x 2.5 uA, sample 15 at the
+       slow corner clamped at code 31 with 0.53 dB of error. The DAC is now
+       (5 + code) x IREF/6 (+4.7 dB of current), and the worst error at the
+       slow and fast corners over 30 samples each is 0.24 dB.
+     - own row gain_trim_mismatch_corners; HBT mismatch in the yield
+       record is listed with model_records in signoff/pending.
+   * - S3
+     - K is judged only at the trimmed code, while the production trim
+       probes codes 8 and 24 first.
+     - medium
+     - The amp bench takes the worst K and delta over the trimmed code and
+       codes 0, 8, 24 and 31, and prints the code and frequency of each.
+       The least K is 4.03 (fast, -40 C, code 31, 54.6 GHz).
+     - stability_k and stability_delta at every corner and temperature.
+   * - S4
+     - The power-up response cannot show the replica loop's margin, and no
+       row judges it.
+     - medium
+     - A 5 uA step with a 50 ps edge is put into VBIAS of the whole
+       amplifier after the operating point, with a 20 ps step limit, at
+       codes 0, 16 and 31. The block alone overshot 15 to 16 % and now
+       has CFF across half of R_REP.
+     - own row bias_loop_overshoot (at most 20 %), worst 0.49 % at slow.
