@@ -107,22 +107,15 @@ K_WORST      = 0.9745874
 DELTA_WORST  = 0.5784398
 
 
-def test_worst_k_first():
-    result = rf.stability(rf.read_touchstone(case("worst_k_first.s2p")))
+@pytest.mark.parametrize("name, k_hz, delta_hz", [("worst_k_first.s2p", 0.1e9, 100e9),
+                                                   ("worst_k_last.s2p", 100e9, 0.1e9)])
+def test_worst_in_both_orders(name, k_hz, delta_hz):
+    result = rf.stability(rf.read_touchstone(case(name)))
 
     assert result["k_min"] == pytest.approx(K_WORST, rel=1e-5)
-    assert result["k_min_hz"] == 0.1e9
+    assert result["k_min_hz"] == k_hz
     assert result["delta_max"] == pytest.approx(DELTA_WORST, rel=1e-5)
-    assert result["delta_max_hz"] == 100e9
-
-
-def test_worst_k_last():
-    result = rf.stability(rf.read_touchstone(case("worst_k_last.s2p")))
-
-    assert result["k_min"] == pytest.approx(K_WORST, rel=1e-5)
-    assert result["k_min_hz"] == 100e9
-    assert result["delta_max"] == pytest.approx(DELTA_WORST, rel=1e-5)
-    assert result["delta_max_hz"] == 0.1e9
+    assert result["delta_max_hz"] == delta_hz
 
 
 def test_band_edges_are_respected():

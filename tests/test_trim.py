@@ -73,24 +73,15 @@ def test_other_fixed_current():
 # Range limits
 # ----------------------------------------------------------------------------
 
-def test_target_above_range_clamps_to_31():
+@pytest.mark.parametrize("end, beyond", [(31, 1.0), (0, -1.0)])
+def test_target_beyond_range_clamps(end, beyond):
     law = GainLaw()
-    result = trim.search(law, law.gain(31) + 1.0)
+    result = trim.search(law, law.gain(end) + beyond)
 
-    assert result.code == 31
+    assert result.code == end
     assert result.clamped == 1
     assert result.error_db == pytest.approx(1.0, abs=1e-9)
-    assert law.calls == [8, 24, 31]
-
-
-def test_target_below_range_clamps_to_0():
-    law = GainLaw()
-    result = trim.search(law, law.gain(0) - 1.0)
-
-    assert result.code == 0
-    assert result.clamped == 1
-    assert result.error_db == pytest.approx(1.0, abs=1e-9)
-    assert law.calls == [8, 24, 0]
+    assert law.calls == [8, 24, end]
 
 
 def test_target_just_inside_range_is_not_clamped():
