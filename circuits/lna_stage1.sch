@@ -17,11 +17,13 @@ T {C_IN, 152 fF, DC block and part of the input match} -40 -350 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -260 0 0 {name=CIN model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -290 0 0 {name=l1 sig_type=std_logic lab=rfin}
 C {lab_pin.sym} 0 -230 0 0 {name=l2 sig_type=std_logic lab=feed}
-T {R_FEED1, 2 kohm on the pad side of L_IN. Chosen from the feed sweep,\nwhere NF flattens while K_min barely moves} 200 -350 0 0 0.25 0.25 {}
+T {R_FEED1, 2 kohm on the pad side of L_IN. Chosen from the feed sweep,
+where NF flattens while K_min barely moves} 200 -350 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 240 -260 0 0 {name=RFEED1 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 -290 0 0 {name=l3 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 240 -230 0 0 {name=l4 sig_type=std_logic lab=feed}
-T {Q1, 4 x Nx=5, area 10 x Q_REP. About 0.7 mA each keeps fT near 200 GHz,\nand four instances halve the area mismatch against one} -40 -120 0 0 0.25 0.25 {}
+T {Q1, 4 x Nx=5, area 10 x Q_REP. About 0.65 mA each puts fT near 120 GHz,
+and four instances halve the area mismatch against one} -40 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1_1 model=npn13G2 spiceprefix=X Nx=5}
 C {lab_pin.sym} 20 -30 0 1 {name=l5 sig_type=std_logic lab=coll}
 C {lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=base}

@@ -11,7 +11,8 @@ C {iopin.sym} -400 -280 0 0 {name=p4 lab=vbias}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=vss}
 T {Second stage, cascode with divider-biased common base} -400 -520 0 0 0.4 0.4 {}
-T {Damper, 55 ohm in series with 90 fF to ground. It lowers the Q of the interstage\nso that Q1 shows no negative input resistance below the L_D1 resonance} -40 -380 0 0 0.25 0.25 {}
+T {Damper, 55 ohm in series with 90 fF to ground. It lowers the Q of the interstage
+so that Q1 shows no negative input resistance below the L_D1 resonance} -40 -380 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 0 -260 0 0 {name=RDAMP w=6e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -290 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 -230 0 0 {name=l2 sig_type=std_logic lab=damp}
