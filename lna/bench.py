@@ -395,15 +395,20 @@ def step_response(time, values, at_ns):
     return overshoot, settle, final
 
 
+def worst_step(by_code):
+    """The code with the greatest overshoot, and its (overshoot, settle, final) response."""
+    if not by_code:
+        raise BenchError("no code was stepped")
+    code = max(by_code, key=lambda key: by_code[key][0])
+    return code, by_code[code]
+
+
 def bench_bias_step(amplifier):
     c = amplifier.conditions
-    worst = None
-    for code in STEP_CODES:
-        time, bias = amplifier.bias_step(code, c.temp, c.vdd, c.vdd1)
-        overshoot, settle, final = step_response(time, bias, STEP_AT_NS)
-        if worst is None or overshoot > worst[0]:
-            worst = (overshoot, code, settle, final)
-    report(overshoot_pct=worst[0], overshoot_code=worst[1], settle_ns=worst[2], step_mv=worst[3] * 1e3)
+    by_code = {code: step_response(*amplifier.bias_step(code, c.temp, c.vdd, c.vdd1), STEP_AT_NS)
+               for code in STEP_CODES}
+    code, (overshoot, settle, final) = worst_step(by_code)
+    report(overshoot_pct=overshoot, overshoot_code=code, settle_ns=settle, step_mv=final * 1e3)
 
 
 BENCHES = {"amp": bench_amp, "trim": bench_trim, "drift": bench_drift, "tone": bench_tone,

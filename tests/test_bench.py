@@ -99,6 +99,15 @@ def test_step_response_rejects_a_falling_step():
         bench.step_response(time, wave, 1.0)
 
 
+@pytest.mark.parametrize("order", [(0, 16, 31), (31, 16, 0)])
+def test_worst_step_in_both_orders(order):
+    table = {0: (0.2, 3.0, 1e-3), 16: (4.5, 2.0, 1e-3), 31: (1.1, 1.0, 1e-3)}
+    code, response = bench.worst_step({key: table[key] for key in order})
+
+    assert code == 16
+    assert response == (4.5, 2.0, 1e-3)
+
+
 # ----------------------------------------------------------------------------
 # Worst stability over codes
 # ----------------------------------------------------------------------------

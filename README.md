@@ -20,22 +20,7 @@ segura-ka is an open hard macro for IHP SG13G2: a two-stage 25 to 29 GHz low-noi
 
 The leaves are xschem schematics in circuits/ (lna_stage1, lna_stage2, lna_bias, trim_dac). The top level, circuits/lna.spice, places them with the four inductors (circuits/ind_q15.spice) and the estimated loads of the wires between leaves.
 
-## 2 Ports
-
-The macro's ports are listed below. The code pins are static and are set by the production trim.
-
-| Port | Direction | Description |
-|---|---|---|
-| RFIN, RFOUT | analog | 50 ohm RF ports, 40 fF of pad capacitance each (in the testbench port) |
-| IREF | input | 20 uA at 27 C, proportional to absolute temperature, into the pin |
-| D4..D0 | input | trim code, active high, D4 is the MSB |
-| VDD1 | supply | 1.2 V, stage one collector |
-| VDD | supply | 1.5 V, stage two, bias and DAC |
-| VSS | supply | ground and substrate |
-
-The DAC output is (5 + code) x IREF/6, 70 uA at code 16, and the mirror gives the replica four times that. The top code reaches +4.7 dB of current and code 0 reaches -12.5 dB.
-
-## 3 Results at typical
+## 2 Results at typical
 
 The figures below come from `signoff run signoff/lna.toml` on 2026-12-21, typical corner (tt, 1.5 V and 1.2 V, 27 C), simulated on the schematic. No layout is extracted yet. The corner and mismatch results of the same run are in build/signoff/lna/spec/table.md after `make test`.
 
@@ -56,6 +41,21 @@ The figures below come from `signoff run signoff/lna.toml` on 2026-12-21, typica
 | DAC least step, INL (nominal) | 0.99 LSB, 0.10 LSB | above 0 LSB | dac |
 
 Every row of the specification is met on the schematic at all three corners, at -40, 27 and 125 C and over the mismatch samples, except the stretch drift row (1.91 dB at the slow corner). The model row is not built. Open items stand in signoff/pending.
+
+## 3 Ports
+
+The macro's ports are listed below. The code pins are static and are set by the production trim.
+
+| Port | Direction | Description |
+|---|---|---|
+| RFIN, RFOUT | analog | 50 ohm RF ports, 40 fF of pad capacitance each (in the testbench port) |
+| IREF | input | 20 uA at 27 C, proportional to absolute temperature, into the pin |
+| D4..D0 | input | trim code, active high, D4 is the MSB |
+| VDD1 | supply | 1.2 V, stage one collector |
+| VDD | supply | 1.5 V, stage two, bias and DAC |
+| VSS | supply | ground and substrate |
+
+The DAC output is (5 + code) x IREF/6, 70 uA at code 16, and the mirror gives the replica four times that. The top code reaches +4.7 dB of current and code 0 reaches -12.5 dB.
 
 ## 4 Building and testing
 
