@@ -190,9 +190,12 @@ class Amplifier:
         self.runs = 0
         self.gains = {}
 
-    def _run(self, name, text, require=()):
+    def _run(self, name, text, require=(), from_operating_point=True):
         self.runs += 1
-        return spice.run(text, self.conditions.folder, f"{name}_{self.runs:02d}", require=require)
+        result = spice.run(text, self.conditions.folder, f"{name}_{self.runs:02d}", require=require)
+        if from_operating_point and result.transient_op:
+            raise BenchError(f"{result.log_path}: the operating point needed ngspice's transient fallback")
+        return result
 
     def static(self, code, temp, vdd, vdd1):
         return supplies(vdd, vdd1) + reference() + drivers(code, vdd)
@@ -239,7 +242,7 @@ class Amplifier:
                    f"tran {STEP_PS}p {stop}n 0 {MAX_STEP_NS}n",
                    f"wrdata {name} " + " ".join(probes)]
         text = deck(self.conditions, f"power-up at code {code}", body, temp, vdd, vdd1, control)
-        self._run("powerup", text)
+        self._run("powerup", text, from_operating_point=False)
         columns = rf.read_columns(os.path.join(self.conditions.folder, name), probes, min_rows=100)
         return columns
 
@@ -251,9 +254,7 @@ class Amplifier:
                 + [f"istep 0 vbias pwl(0 0 {STEP_AT_NS}n 0 {STEP_AT_NS + edge}n {STEP_AMPS})"])
         control = ["save v(vbias)", f"tran 1p {STEP_STOP_NS}n 0 {STEP_MAX_PS}p", f"wrdata {name} v(vbias)"]
         text = deck(self.conditions, f"bias step at code {code}", body, temp, vdd, vdd1, control, flat=True)
-        result = self._run("step", text)
-        if result.transient_op:
-            raise BenchError("the operating point before the step needed ngspice's transient fallback")
+        self._run("step", text)
         columns = rf.read_columns(os.path.join(self.conditions.folder, name), ["v(vbias)"], min_rows=100)
         return columns["scale"], columns["v(vbias)"]
 
@@ -347,6 +348,8 @@ def tone_amplitude(time, values, frequency, cycles):
     """Amplitude of the tone over the last whole cycles, with offset and slope removed."""
     end = time[-1]
     start = end - cycles / frequency
+    if np.count_nonzero(time >= start) < 8 * cycles:
+        raise BenchError(f"fewer than 8 samples a cycle over the last {cycles} cycles")
     grid = np.linspace(start, end, cycles * 64, endpoint=False)
     samples = np.interp(grid, time, values)
     phase = 2 * np.pi * frequency * grid

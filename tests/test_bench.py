@@ -46,6 +46,13 @@ def test_tone_amplitude_ignores_another_frequency():
     assert bench.tone_amplitude(time, wave, 27e9, 16) < 0.01 * 0.137
 
 
+def test_tone_amplitude_needs_a_fine_time_step():
+    time = np.linspace(300e-9, 301.2e-9, 100)
+
+    with pytest.raises(bench.BenchError):
+        bench.tone_amplitude(time, np.sin(2 * math.pi * 27e9 * time), 27e9, 16)
+
+
 # ----------------------------------------------------------------------------
 # Power-up settling
 # ----------------------------------------------------------------------------
