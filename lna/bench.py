@@ -48,6 +48,7 @@ STEP_CODES     = (0, 16, 31)
 STEP_AT_NS     = 1.0
 STEP_STOP_NS   = 8.0
 STEP_MAX_PS    = 20
+PAD_FARADS     = 40e-15
 
 
 class BenchError(Exception):
@@ -109,7 +110,7 @@ def reference(ramp_ns=None):
 
 
 def ports(kind):
-    pads = ["cpadin rfin 0 40f", "cpadout rfout 0 40f"]
+    pads = [f"cpadin rfin 0 {PAD_FARADS}", f"cpadout rfout 0 {PAD_FARADS}"]
     if kind == "sp":
         return pads + ["vin rfin 0 dc 0 ac 1 portnum 1 z0 50",
                        "vout rfout 0 dc 0 ac 0 portnum 2 z0 50"]

@@ -9,6 +9,8 @@ import shutil
 import subprocess
 from dataclasses import dataclass
 
+import numpy as np
+
 NGSPICE = "ngspice"
 
 ERROR_PATTERNS = [
@@ -137,3 +139,75 @@ def parse_values(log, require=()):
         if not math.isfinite(values[key]):
             raise SimulationError(f"{key} = {values[key]}")
     return values
+
+
+# ----------------------------------------------------------------------------
+# ASCII raw files
+# ----------------------------------------------------------------------------
+
+def read_raw(path, min_points=1):
+    """Every vector of one complex plot in an ASCII raw file, as numpy arrays.
+
+    ngspice writes this file after ``set filetype=ascii`` and ``write``.
+    Names are lower-cased, and ``i(cy_1_2)`` is kept as ngspice writes it.
+    A header that disagrees with the data, a short or extra row, or a value
+    that is not a finite number raises SimulationError.
+    """
+    if not os.path.isfile(path):
+        raise SimulationError(f"{path}: no such file")
+    with open(path, errors="replace") as handle:
+        lines = handle.read().splitlines()
+
+    header = {}
+    index = 0
+    while index < len(lines) and lines[index].strip() not in ("Variables:", "Values:"):
+        key, _, value = lines[index].partition(":")
+        header[key.strip().lower()] = value.strip()
+        index += 1
+    try:
+        count = int(header["no. variables"])
+        points = int(header["no. points"])
+    except (KeyError, ValueError):
+        raise SimulationError(f"{path}: no variable or point count") from None
+    if "complex" not in header.get("flags", ""):
+        raise SimulationError(f"{path}: not a complex plot")
+    if index >= len(lines) or lines[index].strip() != "Variables:":
+        raise SimulationError(f"{path}: no variable list")
+
+    names = []
+    for line in lines[index + 1:index + 1 + count]:
+        words = line.split()
+        if len(words) < 2:
+            raise SimulationError(f"{path}: bad variable line '{line}'")
+        names.append(words[1].lower())
+    index += 1 + count
+    if len(names) != count or index >= len(lines) or lines[index].strip() != "Values:":
+        raise SimulationError(f"{path}: {len(names)} of {count} variables before the values")
+
+    tokens = " ".join(lines[index + 1:]).split()
+    if len(tokens) != points * (count + 1):
+        raise SimulationError(
+            f"{path}: {len(tokens)} values where {points} points of {count} variables need "
+            f"{points * (count + 1)}")
+    if points < max(min_points, 1):
+        raise SimulationError(f"{path}: {points} points, at least {max(min_points, 1)} needed")
+
+    data = np.empty((points, count), dtype=complex)
+    for point in range(points):
+        row = tokens[point * (count + 1):(point + 1) * (count + 1)]
+        if row[0] != str(point):
+            raise SimulationError(f"{path}: point {point} is numbered '{row[0]}'")
+        for column, token in enumerate(row[1:]):
+            data[point, column] = _complex(token, path)
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def _complex(token, path):
+    parts = token.split(",")
+    try:
+        value = complex(float(parts[0]), float(parts[1])) if len(parts) == 2 else None
+    except ValueError:
+        value = None
+    if value is None or not (math.isfinite(value.real) and math.isfinite(value.imag)):
+        raise SimulationError(f"{path}: '{token}' is not a finite complex number")
+    return value
