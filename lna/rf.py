@@ -12,7 +12,6 @@ from scipy import constants
 T0_KELVIN          = 290.0
 KELVIN_OFFSET      = 273.15
 NOISE_TOLERANCE    = 1e-6
-FREQUENCY_UNITS    = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
 TWO_PORT_COLUMNS   = 9
 
 
@@ -45,96 +44,78 @@ def _number(token, path, line_number):
     return value
 
 
-def _parse_options(tokens, path, line_number):
-    unit, parameter, data_format, resistance = "ghz", "s", "ma", 50.0
-    words = [token.lower() for token in tokens]
-    index = 0
-    while index < len(words):
-        word = words[index]
-        if word in FREQUENCY_UNITS:
-            unit = word
-        elif word in ("s", "y", "z", "h", "g"):
-            parameter = word
-        elif word in ("ri", "ma", "db"):
-            data_format = word
-        elif word == "r" and index + 1 < len(words):
-            index += 1
-            resistance = _number(words[index], path, line_number)
-        else:
-            raise MeasurementError(
-                f"{path}:{line_number}: unknown option '{tokens[index]}'")
-        index += 1
-    if parameter != "s":
-        raise MeasurementError(f"{path}:{line_number}: not S-parameter data")
-    if resistance <= 0:
-        raise MeasurementError(f"{path}:{line_number}: reference of {resistance} ohm")
-    return FREQUENCY_UNITS[unit], data_format, resistance
+def _data_rows(text, path):
+    """Count the data rows, each a frequency and four complex pairs on one line.
 
-
-def _complex_pairs(values, data_format):
-    first, second = values[:, 0::2], values[:, 1::2]
-    if data_format == "ri":
-        return first + 1j * second
-    if data_format == "ma":
-        magnitude = first
-    else:
-        magnitude = 10.0 ** (first / 20.0)
-    return magnitude * np.exp(1j * np.deg2rad(second))
-
-
-def read_touchstone(path, min_points=1):
-    """Read a 2-port Touchstone v1 file as ngspice's wrs2p writes it.
-
-    The option line (``# Hz S RI R 50`` from wrs2p) must come before the
-    data, every data line must hold one frequency and the four complex pairs
-    in the order S11, S21, S12, S22, and frequencies must rise. Any row that
-    does not fit raises MeasurementError, as do fewer than ``min_points``
-    frequencies.
+    scikit-rf silently accepts a second option line, data ahead of the option
+    line and rows split over several lines, so they are refused here.
     """
-    text = _read_text(path)
-    options = None
-    frequencies, rows = [], []
-
+    option_seen = False
+    rows = 0
     for line_number, line in enumerate(text.splitlines(), start=1):
         content = line.split("!", 1)[0].strip()
         if not content:
             continue
         if content.startswith("#"):
-            if options is not None:
+            if option_seen:
                 raise MeasurementError(f"{path}:{line_number}: second option line")
-            options = _parse_options(content[1:].split(), path, line_number)
+            option_seen = True
             continue
-        if options is None:
+        if not option_seen:
             raise MeasurementError(f"{path}:{line_number}: data before the option line")
-
-        tokens = content.split()
-        if len(tokens) != TWO_PORT_COLUMNS:
+        columns = len(content.split())
+        if columns != TWO_PORT_COLUMNS:
             raise MeasurementError(
-                f"{path}:{line_number}: {len(tokens)} columns where a 2-port "
+                f"{path}:{line_number}: {columns} columns where a 2-port "
                 f"row has {TWO_PORT_COLUMNS}")
-        values = [_number(token, path, line_number) for token in tokens]
-        frequencies.append(values[0] * options[0])
-        rows.append(values[1:])
+        rows += 1
 
-    if options is None:
+    if not option_seen:
         raise MeasurementError(f"{path}: no option line")
-    if len(rows) < max(min_points, 1):
-        raise MeasurementError(
-            f"{path}: {len(rows)} frequency points, at least {max(min_points, 1)} needed")
+    return rows
 
-    frequency = np.array(frequencies)
+
+def read_touchstone(path, min_points=1):
+    """Read a 2-port S-parameter Touchstone v1 file, as ngspice's wrs2p writes it.
+
+    scikit-rf parses the file. Any line it would skip or divert, a last line
+    without its end, a value that is not finite, frequencies that do not rise
+    or fewer than ``min_points`` of them raise MeasurementError.
+    """
+    text = _read_text(path)
+    if text and not text.endswith("\n"):
+        raise MeasurementError(f"{path}: last line is cut short")
+
+    try:
+        touchstone = skrf.io.Touchstone(path)
+    except (ValueError, IndexError, KeyError, TypeError, NameError) as error:
+        raise MeasurementError(f"{path}: {error}".strip()) from None
+
+    if touchstone.parameter != "s":
+        raise MeasurementError(f"{path}: {touchstone.parameter.upper()} parameters, not S")
+    if touchstone.rank != 2:
+        raise MeasurementError(f"{path}: {touchstone.rank}-port data, not 2-port")
+
+    # A falling frequency turns the rest of a 2-port v1 file into noise data
+    frequency, s = touchstone.get_sparameter_arrays()
+    rows = _data_rows(text, path)
+    if touchstone.noise is not None or len(frequency) != rows:
+        raise MeasurementError(
+            f"{path}: {rows} data rows, {len(frequency)} read as S parameters")
+
+    z0 = np.asarray(touchstone.z0)
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(s))):
+        raise MeasurementError(f"{path}: non-finite value")
+    if not (np.all(np.isfinite(z0)) and np.all(z0.real > 0)):
+        raise MeasurementError(f"{path}: reference of {z0.real.min():g} ohm")
+    if len(frequency) < max(min_points, 1):
+        raise MeasurementError(
+            f"{path}: {len(frequency)} frequency points, at least {max(min_points, 1)} needed")
     if np.any(np.diff(frequency) <= 0):
         raise MeasurementError(f"{path}: frequencies do not rise")
 
-    pairs = _complex_pairs(np.array(rows), options[1])
-    s = np.empty((len(rows), 2, 2), dtype=complex)
-    s[:, 0, 0] = pairs[:, 0]
-    s[:, 1, 0] = pairs[:, 1]
-    s[:, 0, 1] = pairs[:, 2]
-    s[:, 1, 1] = pairs[:, 3]
-
     network = skrf.Network(
-        frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=options[2])
+        frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=z0)
     network.name = os.path.splitext(os.path.basename(path))[0]
     return network
 
@@ -233,15 +214,7 @@ def rollett(network):
     """Return the Rollett factor K and |Delta| at every point."""
     if network.nports != 2:
         raise MeasurementError(f"{network.name}: K needs a 2-port")
-    s11 = network.s[:, 0, 0]
-    s12 = network.s[:, 0, 1]
-    s21 = network.s[:, 1, 0]
-    s22 = network.s[:, 1, 1]
-    delta = np.abs(s11 * s22 - s12 * s21)
-    with np.errstate(divide="ignore", invalid="ignore"):
-        k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + delta ** 2) \
-            / (2 * np.abs(s12 * s21))
-    return k, delta
+    return network.stability, np.abs(np.linalg.det(network.s))
 
 
 def stability(network, f_low=0.1e9, f_high=100e9):
