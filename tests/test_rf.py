@@ -177,6 +177,57 @@ def test_bad_touchstone_raises(name):
         rf.read_touchstone(case(name))
 
 
+# Edits of amplifier.s2p that scikit-rf reads without complaint
+def falling_frequency(lines):
+    return lines[:7] + [lines[8], lines[7]]
+
+
+def row_on_two_lines(lines):
+    tokens = lines[5].split()
+    return lines[:5] + [" ".join(tokens[:5]) + "\n", " ".join(tokens[5:]) + "\n"] + lines[6:]
+
+
+def second_option_line(lines):
+    return lines[:6] + ["# GHz S MA R 50\n"] + lines[6:]
+
+
+def data_before_options(lines):
+    return lines[:2] + [lines[4], lines[2], lines[3]] + lines[5:]
+
+
+def impedance_data(lines):
+    return lines[:2] + ["# Hz Z RI R 50\n"] + lines[3:]
+
+
+def zero_reference(lines):
+    return lines[:2] + ["# Hz S RI R 0\n"] + lines[3:]
+
+
+def infinite_value(lines):
+    return lines[:6] + [lines[6].replace("-3.088111e-01", "-inf")] + lines[7:]
+
+
+def noise_block(lines):
+    return lines + [" 1.000000e+10   2.0   0.5   30.0   0.2\n"]
+
+
+def last_value_cut(lines):
+    return lines[:8] + [lines[8].rstrip()[:-5]]
+
+
+@pytest.mark.parametrize("edit", [falling_frequency, row_on_two_lines, second_option_line,
+                                  data_before_options, impedance_data, zero_reference,
+                                  infinite_value, noise_block, last_value_cut])
+def test_edited_touchstone_raises(tmp_path, edit):
+    with open(case("amplifier.s2p")) as handle:
+        lines = handle.read().splitlines(keepends=True)
+    path = tmp_path / "edited.s2p"
+    path.write_text("".join(edit(lines)))
+
+    with pytest.raises(rf.MeasurementError):
+        rf.read_touchstone(str(path))
+
+
 def test_too_few_points_raises():
     assert len(rf.read_touchstone(case("amplifier.s2p"), min_points=5).f) == 5
     with pytest.raises(rf.MeasurementError):
