@@ -22,7 +22,7 @@ export PDK_ROOT PDK KLAYOUT_PYTHON
 
 .DELETE_ON_ERROR:
 
-.PHONY: all venv netlists layout layout-plot test pytest signoff amp feed-sweep coupling crossings clean
+.PHONY: all venv netlists layout layout-plot test pytest signoff amp feed-sweep coupling crossings population clean
 
 all: venv netlists layout amp
 
@@ -93,6 +93,13 @@ coupling: venv netlists layout
 
 crossings: venv netlists layout
 	$(call RECORD,crossings)
+
+# The population's histograms are drawn before make returns the verdict.
+population: venv netlists layout
+	signoff run records/population.toml; status=$$?; \
+	$(VPY) tools/record.py population doc/records/population.csv && \
+	$(VPY) tools/plot_population.py build/signoff/population doc/records/population_histograms.csv doc/plots \
+	&& exit $$status
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -24,6 +24,10 @@ PARTS          = 5000
 DAC_SAMPLES    = 30
 SEED           = 20261221
 
+# Repeatability (one sigma) of the tester's S21 reading, for the budget of
+# the trim procedure
+TESTER_SIGMAS  = (0.05, 0.10, 0.20)
+
 # npn13G2 area: every instance is drawn with a 10 % sigma, and a device's
 # current follows the sum of its instances
 AREA_SIGMA     = 0.10
@@ -163,12 +167,20 @@ def stage_levels(ratios, q1, q2, replica):
     return dac + np.log(q1 / replica)[:, None], dac + np.log(q2 / replica)[:, None]
 
 
-def trim_parts(grid, first, second):
-    """The production trim on every part, with its gain law from the model."""
-    table = grid.at(first, second)
+def trim_parts(table, generator=None, sigma=0.0):
+    """The production trim on every part, with its gain law from the model.
+
+    With a generator, every reading of the tester is off by a normal error
+    of ``sigma`` dB, and the error of the kept code is taken from the model.
+    """
     results = []
     for row in table:
-        results.append(trim.search(lambda code, row=row: row[code], bench.G_NOM_DB))
+        reading = (lambda code, row=row: row[code]) if generator is None else \
+                  (lambda code, row=row: row[code] + generator.normal(0.0, sigma))
+        result = trim.search(reading, bench.G_NOM_DB)
+        result.s21_db = float(row[result.code])
+        result.error_db = abs(result.s21_db - bench.G_NOM_DB)
+        results.append(result)
     return results
 
 
@@ -222,7 +234,8 @@ def population(conditions, grids, ratios):
     dac = np.arange(PARTS) % len(ratios)
     first, second = stage_levels(ratios[dac], q1, q2, replica)
 
-    results = trim_parts(grids[trim_point], first, second)
+    table = grids[trim_point].at(first, second)
+    results = trim_parts(table)
     codes = np.array([result.code for result in results])
     chosen = np.arange(PARTS)
     one, two = first[chosen, codes], second[chosen, codes]
@@ -232,7 +245,12 @@ def population(conditions, grids, ratios):
     curve = quadratic_in_temperature(center)
     outside = ((first < grids[trim_point].bounds[0]) | (first > grids[trim_point].bounds[1])
                | (second < grids[trim_point].bounds[0]) | (second > grids[trim_point].bounds[1]))
-    return {
+    tester = {}
+    for sigma in TESTER_SIGMAS:
+        noisy = trim_parts(table, generator, sigma)
+        tester[sigma] = np.array([result.error_db for result in noisy])
+
+    return tester, {
         "dac_sample": dac + 1,
         "area_q1": q1, "area_q2": q2, "area_qrep": replica,
         "code": codes,
@@ -264,7 +282,7 @@ def bench_population(conditions):
         raise PopulationError("a DAC sample gave no usable replica current")
 
     checks = held_back(conditions, grids)
-    parts = population(conditions, grids, ratios)
+    tester, parts = population(conditions, grids, ratios)
     write_parts(os.path.join(conditions.folder, "population.csv"), parts)
 
     error = np.abs(parts["error_db"])
@@ -291,6 +309,9 @@ def bench_population(conditions):
         "yield_drift_pct":     100.0 * float(np.mean(parts["drift_db"] <= 3.0)),
         "yield_drift_stretch_pct": 100.0 * float(np.mean(parts["drift_db"] <= 1.5)),
     })
+    for sigma, errors in tester.items():
+        figures[f"tester_{sigma * 100:03.0f}_error_max_db"] = float(errors.max())
+        figures[f"tester_{sigma * 100:03.0f}_yield_trim_pct"] = 100.0 * float(np.mean(errors <= 1.0))
     figures["yield_pct"] = 100.0 * float(np.mean((error <= 1.0) & (parts["s21_band_min_db"] >= 12.0)
                                                  & (parts["drift_db"] <= 3.0)))
     bench.report(**{name: (float(value) if isinstance(value, (float, np.floating)) else value)
