@@ -256,3 +256,60 @@ review of the layout plan worked out (case L4). The L_D2 pins already sit
 at the far east edge of the core, 115 um or more from the other pins, so
 the real coupling of the drawn spirals decides it, and that has not been
 computed. The case is open in signoff/pending.
+
+17. No damping holds the amplifier stable with 1 % output coupling
+==================================================================
+
+Three attempts were run on copies of the top level and of the extracted
+core (``make coupling``, bench attempts, doc/records/coupling.csv), each
+with a k of 0.01 of either sign between L_D2 and each stage-one spiral. The
+least K over the trimmed code and code 31 is given in the table below,
+with S21 at 27 GHz at code 16 uncoupled. The shunt resistors are ideal and
+stand for rppd resistors that were not drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - S21, typical
+     - Least K, typical
+     - Least K, fast, -40 C
+   * - None (drawn core)
+     - 27.24 dB
+     - -0.19
+     - -0.41
+   * - 1 kohm across L_D2
+     - 23.82 dB
+     - 0.03
+     - -0.19
+   * - 500 ohm across L_D2
+     - 21.35 dB
+     - 0.17
+     - -0.09
+   * - 400 ohm across L_D1
+     - 26.73 dB
+     - -0.15
+     - -0.39
+   * - Interstage damper of 88 fF
+     - 25.52 dB
+     - -0.05
+     - -0.30
+   * - Interstage damper of 216 fF
+     - 24.40 dB
+     - -0.03
+     - -0.31
+
+The worst pair is L_IN with L_D2 every time. The output tank's current
+induces its voltage in series with the input match, and the loop has the
+whole gain of the amplifier, so damping either tank only trades gain for a
+little margin, and 6 dB of gain buys less than 0.3 of K. The dip lies at
+14 to 36 GHz, around the band and below it, where stage one is most
+sensitive (case R1 of the design review). With 1 % coupling the
+specification's gain cannot be kept stable by damping, so the case stays
+open as out of reach, with -0.09 as the best figure at the fast corner.
+
+The same record couples the pairs with L_D2 by smaller k (bench threshold).
+The least K stays above 1 at every corner for a k of 0.0005 of either sign
+on every pair (1.43 at the fast corner at -40 C), and for 0.002 on L_S1 or
+L_D1 with L_D2 (1.02). For L_IN with L_D2 a k of -0.001 already takes it
+to 0.83. The datasheet gives these as the placement rule for the spirals.

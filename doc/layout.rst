@@ -234,7 +234,10 @@ and L_D1, which takes it to 0.29. Any coupling of 0.01 between L_D2 and a
 stage-one spiral takes it below 1 (down to -0.41), so the output spiral
 must be kept far from the others. Its pins are at the far east edge, 115 um
 or more from the others, and the real spirals' coupling has not been
-computed. The case stays open in signoff/pending.
+computed. The same record runs three attempts at damping the loop, none of
+which holds K above 1 with a k of 0.01 (design notes, note 17), and the
+couplings below which K stays above 1 (0.0005 on every pair with L_D2). The
+case stays open in signoff/pending as out of reach.
 
 7. Not extracted or not checked
 ===============================

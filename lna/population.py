@@ -24,9 +24,10 @@ PARTS          = 5000
 DAC_SAMPLES    = 30
 SEED           = 20261221
 
-# Repeatability (one sigma) of the tester's S21 reading, for the budget of
-# the trim procedure
+# Repeatability (one sigma) of the tester's S21 reading, and the limit on
+# the kept reading that passes a part, for the budget of the trim procedure
 TESTER_SIGMAS  = (0.05, 0.10, 0.20)
+PASS_LIMIT_DB  = 0.5
 
 # npn13G2 area: every instance is drawn with a 10 % sigma, and a device's
 # current follows the sum of its instances
@@ -178,6 +179,7 @@ def trim_parts(table, generator=None, sigma=0.0):
         reading = (lambda code, row=row: row[code]) if generator is None else \
                   (lambda code, row=row: row[code] + generator.normal(0.0, sigma))
         result = trim.search(reading, bench.G_NOM_DB)
+        result.reading_db = result.measured[result.code] - bench.G_NOM_DB
         result.s21_db = float(row[result.code])
         result.error_db = abs(result.s21_db - bench.G_NOM_DB)
         results.append(result)
@@ -248,7 +250,8 @@ def population(conditions, grids, ratios):
     tester = {}
     for sigma in TESTER_SIGMAS:
         noisy = trim_parts(table, generator, sigma)
-        tester[sigma] = np.array([result.error_db for result in noisy])
+        tester[sigma] = (np.array([result.error_db for result in noisy]),
+                         np.abs([result.reading_db for result in noisy]))
 
     return tester, {
         "dac_sample": dac + 1,
@@ -282,6 +285,8 @@ def bench_population(conditions):
         raise PopulationError("a DAC sample gave no usable replica current")
 
     checks = held_back(conditions, grids)
+    trim_point, _ = conditions_of(conditions)
+    nominal_law = grids[trim_point].at(levels(range(32)), levels(range(32)))
     tester, parts = population(conditions, grids, ratios)
     write_parts(os.path.join(conditions.folder, "population.csv"), parts)
 
@@ -292,6 +297,11 @@ def bench_population(conditions):
         figures[f"heldback_{label}_transistor_db"] = transistors
         figures[f"heldback_{label}_error_db"] = abs(predicted - transistors)
     figures["heldback_error_db"] = max(abs(p - t) for p, t in checks.values())
+    probes = (trim.PROBE_LOW, trim.PROBE_HIGH)
+    figures["slope_db_per_db"] = float((nominal_law[probes[1]] - nominal_law[probes[0]])
+                                       / (trim.level_db(probes[1]) - trim.level_db(probes[0])))
+    for code in (8, 16, 24):
+        figures[f"step_db_code{code}"] = float(nominal_law[code + 1] - nominal_law[code])
     figures.update({
         "error_max_db":        float(error.max()),
         "error_mean_db":       float(parts["error_db"].mean()),
@@ -309,9 +319,13 @@ def bench_population(conditions):
         "yield_drift_pct":     100.0 * float(np.mean(parts["drift_db"] <= 3.0)),
         "yield_drift_stretch_pct": 100.0 * float(np.mean(parts["drift_db"] <= 1.5)),
     })
-    for sigma, errors in tester.items():
-        figures[f"tester_{sigma * 100:03.0f}_error_max_db"] = float(errors.max())
-        figures[f"tester_{sigma * 100:03.0f}_yield_trim_pct"] = 100.0 * float(np.mean(errors <= 1.0))
+    for sigma, (errors, readings) in tester.items():
+        passed = readings <= PASS_LIMIT_DB
+        prefix = f"tester_{sigma * 100:03.0f}"
+        figures[f"{prefix}_error_max_db"] = float(errors.max())
+        figures[f"{prefix}_yield_trim_pct"] = 100.0 * float(np.mean(errors <= 1.0))
+        figures[f"{prefix}_passed_pct"] = 100.0 * float(np.mean(passed))
+        figures[f"{prefix}_passed_error_max_db"] = float(errors[passed].max()) if passed.any() else math.nan
     figures["yield_pct"] = 100.0 * float(np.mean((error <= 1.0) & (parts["s21_band_min_db"] >= 12.0)
                                                  & (parts["drift_db"] <= 3.0)))
     bench.report(**{name: (float(value) if isinstance(value, (float, np.floating)) else value)

@@ -1,0 +1,190 @@
+=====================================
+segura-ka production trim procedure
+=====================================
+
+The gain of segura-ka follows its bias current, which the trim word D4..D0
+sets to (5 + code) x IREF/6 at the DAC output and four times that in the
+replica. Process, the HBT area mismatch of Q1, Q2 and Q_REP, self-heating
+and the drop in L_S1 move the gain of a part by a few dB at a fixed code,
+and the trim takes all of them out at once. Every part is trimmed once, at
+27 C, by measuring S21 at 27 GHz at two codes, interpolating for the code
+that gives the nominal gain, and verifying it. The procedure is the one
+that lna/trim.py runs in every testbench of the project, so its simulated
+errors below apply on the test floor with the tester's own error added.
+
+1. Test conditions
+==================
+
+The part is measured under the conditions in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Temperature
+     - 27 C
+   * - VDD (stage two, bias, DAC)
+     - 1.5 V
+   * - VDD1 (stage one)
+     - 1.2 V
+   * - IREF
+     - 20 uA into the pin
+   * - D4..D0
+     - driven at 0 or VDD, static during each reading
+   * - RF ports
+     - 50 ohm at RFIN and RFOUT, S21 referred to the pads
+   * - Frequency
+     - 27 GHz
+   * - Source power
+     - -30 dBm or less, well below the input 1 dB compression point
+
+The pads carry 40 fF each, which the macro's figures include, so the
+tester's calibration plane is at the pads.
+
+2. Target
+=========
+
+The target gain G_NOM is 27.237 dB. It is S21 at 27 GHz of the extracted
+core at the typical corner (tt, 27 C, nominal supplies) at code 16, printed
+by the trim testbench as s21_code16_db in ``make test`` on 2026-12-21. It
+is a constant of the procedure and is renewed whenever the design changes.
+
+3. Procedure
+============
+
+The steps are the following.
+
+1. Set code 8 and read S21 (G8). Set code 24 and read S21 (G24).
+2. Take the gain as linear in the DAC level 20 log10(5 + code), with slope
+   s = (G24 - G8) / (20 log10 29 - 20 log10 13). A slope that is not
+   positive rejects the part.
+3. Find the level L = 20 log10 13 + (G_NOM - G8) / s.
+4. Above 20 log10 36 the code is 31, and below 20 log10 5 it is 0. Both are
+   reported as clamped. Otherwise the code is 10^(L/20) - 5 rounded to the
+   nearest integer, halves up, and limited to 0..31.
+5. Verify: set the code and read S21. The error is e = S21 - G_NOM.
+6. If abs(e) exceeds 0.15 dB (about half a step at code 16), read the
+   neighbouring code on the side of the error (one code lower when e is
+   positive, one higher when it is negative) and keep whichever of the two
+   is closer to G_NOM. No code is read twice.
+7. Write the code into the part's trim word and log the code, the kept
+   S21, abs(e) and the clamp flag.
+
+A part passes when abs(e) is at most the guard-banded limit of section 5.
+A clamped part is kept only if its verified error passes as well. None of
+the simulated parts in section 4 clamped, so a clamp marks a part outside
+the modelled spread and should be logged for failure analysis.
+
+Between codes 8 and 24 the gain rises by about 1.04 dB for every dB of DAC
+current at the typical corner, so a step of one code is worth about 0.67 dB
+at code 8, 0.42 dB at code 16 and 0.31 dB at code 24. The worst error after
+the verify and neighbour steps is therefore about half a step at the lowest
+code that a corner uses.
+
+4. Simulated trim errors
+========================
+
+The errors of the procedure itself, with an exact S21 reading, are given
+in the table below. The first rows come from the trim testbench on the
+extracted core (``make test``). The population rows come from the model
+(``make population``), which draws 5000 parts at each process corner, each
+with its own DAC mismatch and HBT area mismatch, and runs this procedure
+on the gain law that the model gives each part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Source
+     - Parts
+     - Codes used
+     - Worst abs(e)
+   * - trim testbench, typical
+     - extracted core
+     - 1
+     - 16
+     - 0.0001 dB
+   * - trim testbench, slow and fast
+     - extracted core
+     - 1 each
+     - see the datasheet
+     - 0.12 dB (fast)
+   * - trim testbench, 30 mismatch samples at each corner
+     - extracted core
+     - 90
+     -
+     - 0.24 dB (fast)
+   * - population, typical
+     - model
+     - 5000
+     - 10 to 23
+     - 0.25 dB
+   * - population, slow
+     - model
+     - 5000
+     - 15 to 31
+     - 0.19 dB
+   * - population, fast
+     - model
+     - 5000
+     - 9 to 20
+     - 0.31 dB
+
+The population's spread of trimmed gain is 0.12 dB (one sigma) at typical,
+0.08 dB at slow and 0.14 dB at fast, and its histograms are in the
+datasheet.
+
+5. Tester error budget
+======================
+
+The tester's repeatability adds to the errors above, because a wrong
+reading at code 8 or 24 tilts the interpolation and a wrong verify reading
+can keep the worse of two codes. The population was trimmed again with
+every reading off by a normal error of the sigma in the table below, and
+the error of the kept code was taken from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - S21 repeatability (one sigma)
+     - Worst abs(e), typical
+     - Worst abs(e), slow
+     - Worst abs(e), fast
+     - Parts within 1.0 dB
+   * - 0 (exact reading)
+     - 0.25 dB
+     - 0.19 dB
+     - 0.31 dB
+     - 15000 of 15000
+   * - 0.05 dB
+     - 0.30 dB
+     - 0.29 dB
+     - 0.35 dB
+     - 15000 of 15000
+   * - 0.10 dB
+     - 0.43 dB
+     - 0.41 dB
+     - 0.47 dB
+     - 15000 of 15000
+   * - 0.20 dB
+     - 0.86 dB
+     - 0.76 dB
+     - 0.72 dB
+     - 15000 of 15000
+
+The specification allows 1.0 dB. The tester must hold S21 at 27 GHz
+repeatable to 0.10 dB (one sigma) or better, which leaves about 0.5 dB for
+the tester's absolute calibration and for the drift of the fixture. A part
+is then passed at abs(e) of 0.5 dB or less by the tester's own reading, and
+the trimmed gain lies within 1.0 dB of G_NOM.
+
+6. What the simulations leave out
+=================================
+
+The model population draws the DAC mismatch from 30 transistor runs of
+the DAC and the bias mirror with the kit's mismatch models, shared among
+the parts in turn, and the HBT areas from the kit's 10 % sigma for every
+npn13G2 instance. Mismatch of the resistors, of the capacitors and of the
+stages' other devices is not drawn, and neither is the absolute error of
+IREF, which a tester supplies.
