@@ -76,11 +76,12 @@ A clamped part is kept only if its verified error passes as well. None of
 the simulated parts in section 4 clamped, so a clamp marks a part outside
 the modelled spread and should be logged for failure analysis.
 
-Between codes 8 and 24 the gain rises by about 1.04 dB for every dB of DAC
-current at the typical corner, so a step of one code is worth about 0.67 dB
-at code 8, 0.42 dB at code 16 and 0.31 dB at code 24. The worst error after
-the verify and neighbour steps is therefore about half a step at the lowest
-code that a corner uses.
+Between codes 8 and 24 the gain rises by 1.00 dB for every dB of DAC
+current at the typical corner (0.97 dB at slow and 1.02 dB at fast), so a
+step of one code is worth 0.73 dB at code 8, 0.39 dB at code 16 and 0.25 dB
+at code 24 (model, ``make population``). The worst error after the verify
+and neighbour steps is therefore about half a step at the lowest code that
+a corner uses.
 
 4. Simulated trim errors
 ========================
@@ -173,11 +174,31 @@ the error of the kept code was taken from the model.
      - 0.72 dB
      - 15000 of 15000
 
-The specification allows 1.0 dB. The tester must hold S21 at 27 GHz
-repeatable to 0.10 dB (one sigma) or better, which leaves about 0.5 dB for
-the tester's absolute calibration and for the drift of the fixture. A part
-is then passed at abs(e) of 0.5 dB or less by the tester's own reading, and
-the trimmed gain lies within 1.0 dB of G_NOM.
+The budget against the specification's 1.0 dB is given in the table
+below, for a tester that holds S21 at 27 GHz repeatable to 0.10 dB (one
+sigma). A part passes when the reading of its kept code lies within 0.5 dB
+of G_NOM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Allocation
+   * - Pass limit on the kept reading
+     - 0.5 dB
+   * - Repeatability, three sigma
+     - 0.3 dB
+   * - Absolute calibration and fixture drift at 27 GHz
+     - 0.2 dB
+   * - Total, the specification's limit
+     - 1.0 dB
+
+With 0.10 dB of repeatability every simulated part passes the 0.5 dB limit,
+and the worst true error is 0.47 dB. With 0.20 dB, 99.2 % of the parts pass
+at typical, 99.8 % at slow and 98.9 % at fast, and the worst true error of
+a passed part is 0.77 dB. Three sigma of such a tester (0.6 dB) does not fit
+the budget, so it must average four readings at each code, which halves its
+sigma.
 
 6. What the simulations leave out
 =================================
