@@ -22,7 +22,7 @@ export PDK_ROOT PDK KLAYOUT_PYTHON
 
 .DELETE_ON_ERROR:
 
-.PHONY: all venv netlists layout layout-plot test pytest signoff amp feed-sweep coupling crossings population clean
+.PHONY: all venv netlists layout layout-plot test pytest signoff amp feed-sweep coupling crossings population datasheet clean
 
 all: venv netlists layout amp
 
@@ -100,6 +100,10 @@ population: venv netlists layout
 	$(VPY) tools/record.py population doc/records/population.csv && \
 	$(VPY) tools/plot_population.py build/signoff/population doc/records/population_histograms.csv doc/plots \
 	&& exit $$status
+
+# The table of characteristics is taken from the last full run of lna.toml.
+datasheet: venv
+	$(VPY) tools/datasheet_table.py build/signoff/lna doc/characteristics.rst
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -26,7 +26,7 @@ The leaves are xschem schematics in circuits/ (lna_stage1, lna_stage2, lna_bias,
 
 ## 2 Results
 
-The figures below come from `make test` on 2026-12-21, that is `signoff run signoff/lna.toml`, on the extracted core with the inductors and the route estimates put back. Typical is tt, 1.5 V and 1.2 V, 27 C. The worst case is taken over the three corners, at -40, 27 and 125 C where the row asks for it, and over the mismatch samples. The full table is in build/signoff/lna/spec/table.md after `make test`.
+The figures below come from `make test` on 2026-12-22, that is `signoff run signoff/lna.toml`, on the extracted core with the inductors and the route estimates put back. Typical is tt, 1.5 V and 1.2 V, 27 C. The worst case is taken over the three corners, at -40, 27 and 125 C where the row asks for it, and over the mismatch samples. The datasheet (doc/datasheet.rst) gives every row with its least, typical and greatest value, the curves and the records, and the production trim procedure is in doc/trim_procedure.rst.
 
 | Figure | Typical | Worst over corners | Limit | Bench |
 |---|---|---|---|---|
@@ -39,12 +39,14 @@ The figures below come from `make test` on 2026-12-21, that is `signoff run sign
 | Least K, 0.1 to 100 GHz, codes 0, 8, 24, 31 and trimmed | 2.71 (code 31, 54 GHz) | 2.01 (fast, -40 C, code 31, 59 GHz) | above 1 | amp |
 | Greatest delta, same | 0.9986 (0.1 GHz) | 0.9989 (fast, 125 C) | below 1 | amp |
 | Supply power | 8.07 mW | | at most 12 mW (typical) | amp |
-| Q1 and Q2 collector currents | 2.63 mA, 2.83 mA | | | amp |
 | S21 drift, -40 to 125 C at fixed code | 1.10 dB | 1.82 dB (slow) | at most 3.0 dB (stretch 1.5 dB) | drift |
-| VBIAS overshoot after a 5 uA step, worst code | 1.9 % | 4.0 % (fast) | at most 20 % (own row) | bias_step |
 | DAC least step (nominal, then 30 mismatch samples) | 0.99 LSB | 0.91 LSB (slow) | above 0 LSB | dac |
+| Model against transistors, S21 at 27 GHz, code 16 | 0.007 dB | 0.009 dB (fast) | at most 0.5 dB | model |
+| VBIAS overshoot after a 5 uA step, worst code | 1.9 % | 4.0 % (fast) | at most 20 % (own row) | bias_step |
 
-Every binding row is met on the extracted core at all three corners, at -40, 27 and 125 C and over the mismatch samples. The stretch drift row is missed (1.82 dB at the slow corner) and the model row is not built. The cells' own configurations (signoff/lna_stage1.toml, lna_stage2.toml, lna_bias.toml, trim_dac.toml and lna_core.toml) end in SIGNOFF PASS. Open items stand in signoff/pending.
+Every row is met on the extracted core at all three corners, at -40, 27 and 125 C and over the mismatch samples, and the three planted faults are caught, so `signoff run signoff/lna.toml` ends in SIGNOFF PASS. The stretch drift row is missed (1.82 dB at the slow corner) and is printed as such. The cells' own configurations end in SIGNOFF PASS. signoff/pending lists what stays open: the stretch drift row and the coupling of the output spiral, which three recorded attempts show out of reach at a k of 0.01 (the datasheet gives the placement rule that keeps the amplifier stable).
+
+The model's population (`make population`, 5000 parts at each corner) trims every part within 0.31 dB of G_NOM, with 100 % yield on the gain, trim and drift limits.
 
 ## 3 Ports
 
@@ -71,8 +73,10 @@ The make targets are listed below.
 | `make test` | runs pytest and `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make layout` | runs the Magic scripts of layout/ into build/layout |
 | `make layout-plot` | renews the picture of the core, doc/plots/lna_core_layout.png |
-| `make coupling` | record outside CI: the least K with pairs of inductors coupled, doc/records/coupling.csv |
+| `make coupling` | record outside CI: the least K with pairs of inductors coupled, with smaller couplings and with three damping attempts, doc/records/coupling.csv |
 | `make crossings` | record outside CI: the crossings of the corners, doc/records/crossings.csv |
+| `make population` | record outside CI: the model's trimmed-gain population, doc/records/population.csv and the histograms in doc/plots |
+| `make datasheet` | renews the datasheet's table of characteristics, doc/characteristics.rst, from the last `make test` |
 | `make feed-sweep` | record on the schematic: the R_FEED1 sweep, doc/feed_sweep.csv and doc/plots/feed_sweep.png |
 
 A record is tabulated whatever its verdict, and make then fails with it. `python3 tools/gen_routes.py` writes circuits/routes.spice and doc/routes.rst after a route changes.
@@ -86,9 +90,9 @@ The project needs `signoff`, the sign-off tool installed on its machines. It jud
 | circuits/ | leaf schematics and symbols, the core sheet, top level, route estimates, inductor model |
 | layout/ | one Magic Tcl script a cell, their helpers and the kit PCell writer |
 | benches/ | plain ngspice decks of the DAC and of each drawn cell |
-| lna/ | S-parameter, noise and trim code, the command benches and the coupling record |
+| lna/ | S-parameter, noise and trim code, the command benches, the model and its population, the coupling record |
 | signoff/ | configurations, locked limits, shared corners, cells and benches, pending list |
 | records/ | configurations of the records outside CI |
 | tests/ | pytest tests, their own inputs in tests/cases/, deliberate test bugs in tests/faults/ |
-| tools/ | generators of the DAC schematic and the route estimates, record tables, layout picture |
-| doc/ | layout, design review, design notes, records, R_FEED1 sweep, plots |
+| tools/ | generators of the DAC schematic and the route estimates, record tables and plots, the datasheet's table, layout picture |
+| doc/ | datasheet, production trim procedure, layout, design review, design notes, records, R_FEED1 sweep, plots |
