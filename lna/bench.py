@@ -108,7 +108,7 @@ def reference(ramp_ns=None):
             "rirefout iref 0 1meg"]
 
 
-def ports(kind):
+def ports(kind, volts=TONE_VOLTS):
     pads = ["cpadin rfin 0 40f", "cpadout rfout 0 40f"]
     if kind == "sp":
         return pads + ["vin rfin 0 dc 0 ac 1 portnum 1 z0 50",
@@ -118,7 +118,7 @@ def ports(kind):
         return pads + ["vin src 0 dc 0 ac 1", "rsource src rfin 50",
                        "rload rfout 0 50 noisy=0"]
     if kind in ("tone", "quiet"):
-        volts = TONE_VOLTS if kind == "tone" else 0
+        volts = volts if kind == "tone" else 0
         return pads + [f"vin src 0 dc 0 sin(0 {volts} {F_TRIM} {SETTLE_NS}n)",
                        "rsource src rfin 50", "rload rfout 0 50"]
     raise BenchError(f"unknown port kind {kind}")
