@@ -1,0 +1,150 @@
+# ----------------------------------------------------------------------------
+# compression.py  Input 1 dB compression point at 27 GHz
+# ----------------------------------------------------------------------------
+
+import csv
+import math
+import os
+import sys
+
+from lna import bench, rf, spice
+
+POWERS_DBM     = tuple(range(-40, -9, 2))
+SOURCE_OHM     = 50.0
+TONE_LENGTH_NS = 4.0
+LEAD_NS        = 20.0
+STEADY_DB      = 0.05
+TABLE_FILE     = "p1db.csv"
+PROBES         = ["v(rfout)", "v(xlna.vbias)"]
+
+
+def source_volts(dbm):
+    """Open-circuit amplitude of a 50 ohm source that has dbm available."""
+    return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (dbm / 10))
+
+
+def load_dbm(amplitude):
+    return 10 * math.log10(amplitude ** 2 / (2 * SOURCE_OHM) / 1e-3)
+
+
+class ToneAmplifier(bench.Amplifier):
+    def tone(self, code, temp, vdd, vdd1, dbm):
+        """Power-up transient with a tone of dbm from SETTLE_NS, recorded from LEAD_NS before it."""
+        stop = bench.SETTLE_NS + TONE_LENGTH_NS
+        name = f"tone_{self.runs + 1:02d}.txt"
+        body = (bench.supplies(vdd, vdd1, bench.RAMP_NS) + bench.reference(bench.RAMP_NS)
+                + bench.drivers(code, vdd, bench.RAMP_NS) + bench.ports("tone", source_volts(dbm))
+                + bench.pacing(bench.SETTLE_NS, TONE_LENGTH_NS))
+        control = ["save " + " ".join(PROBES),
+                   f"tran {bench.STEP_PS}p {stop}n {bench.SETTLE_NS - LEAD_NS}n {bench.MAX_STEP_NS}n",
+                   f"wrdata {name} " + " ".join(PROBES)]
+        text = bench.deck(self.conditions, f"{dbm} dBm tone at code {code}", body, temp, vdd, vdd1, control,
+                          top=self.top)
+        self._run("tone", text, from_operating_point=False)
+        return rf.read_columns(os.path.join(self.conditions.folder, name), PROBES, min_rows=100)
+
+
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+
+def measure(columns, dbm):
+    """Output power over the last cycles, its change from the cycles before, and the VBIAS shift."""
+    time, output, bias = columns["scale"], columns["v(rfout)"], columns["v(xlna.vbias)"]
+    final, _, settle = bench.settled(time, bias, bench.SETTLE_NS)
+    if settle > 0:
+        raise bench.BenchError(f"VBIAS still moves at {settle:.1f} ns, within {LEAD_NS:g} ns of the tone")
+
+    window = bench.FIT_CYCLES / bench.F_TRIM
+    last = bench.tone_amplitude(time, output, bench.F_TRIM, bench.FIT_CYCLES)
+    early = time <= time[-1] - window
+    before = bench.tone_amplitude(time[early], output[early], bench.F_TRIM, bench.FIT_CYCLES)
+    tail = time > time[-1] - window
+    return {"pin_dbm": float(dbm), "pout_dbm": load_dbm(last), "gain_db": load_dbm(last) - dbm,
+            "change_db": 20 * math.log10(last / before),
+            "vbias_shift_mv": (float(bias[tail].mean()) - final) * 1e3}
+
+
+def compression_point(rows):
+    """Input and output power where the gain has fallen 1 dB below that of the least power.
+
+    Only steady rows up to the first unsteady or failed one are used, so a
+    crossing beyond them is not given.
+    """
+    usable = []
+    for row in rows:
+        if row["status"] != "steady":
+            break
+        usable.append(row)
+    if len(usable) < 2:
+        raise bench.BenchError("fewer than two steady powers at the low end")
+    small = usable[0]["gain_db"]
+    for low, high in zip(usable, usable[1:]):
+        if high["gain_db"] <= small - 1 < low["gain_db"]:
+            share = (low["gain_db"] - (small - 1)) / (low["gain_db"] - high["gain_db"])
+            pin = low["pin_dbm"] + share * (high["pin_dbm"] - low["pin_dbm"])
+            return small, pin, pin + small - 1
+    last = usable[-1]["pin_dbm"]
+    reason = "the sweep ends" if len(usable) == len(rows) else f"the next power is {rows[len(usable)]['status']}"
+    raise bench.BenchError(f"gain is within 1 dB of {small:.2f} dB up to {last:g} dBm, where {reason}")
+
+
+def cause(log_path):
+    """The first line of an ngspice log that marks the run as failed."""
+    if not os.path.isfile(log_path):
+        return ""
+    with open(log_path, errors="replace") as handle:
+        problems = spice.check_log(handle.read())
+    return problems[0] if problems else ""
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def bench_compression(amplifier):
+    c = amplifier.conditions
+    code = amplifier.trim().code
+
+    rows = []
+    for dbm in POWERS_DBM:
+        try:
+            row = measure(amplifier.tone(code, c.temp, c.vdd, c.vdd1, dbm), dbm)
+        except (spice.SimulationError, rf.MeasurementError) as error:
+            reason = cause(os.path.join(c.folder, f"tone_{amplifier.runs:02d}.log")) or str(error)
+            print(f"note: the {dbm} dBm run failed: {reason}")
+            rows.append({"pin_dbm": float(dbm), "status": "failed", "note": reason})
+            continue
+        row["status"] = "steady" if abs(row["change_db"]) <= STEADY_DB else "unsteady"
+        if row["status"] == "unsteady":
+            print(f"note: at {dbm} dBm the output changes by {row['change_db']:.3f} dB between the last "
+                  f"two windows of {bench.FIT_CYCLES} cycles, so no steady state is reached")
+        rows.append(row)
+
+    fields = ["pin_dbm", "pout_dbm", "gain_db", "change_db", "vbias_shift_mv", "status", "note"]
+    with open(os.path.join(c.folder, TABLE_FILE), "w", newline="") as handle:
+        handle.write(f"# Written by lna/compression.py: 27 GHz tone, {TONE_LENGTH_NS:g} ns after power-up, "
+                     f"extracted core, corner {c.corner}, {c.temp:g} C, code {code}\n")
+        writer = csv.DictWriter(handle, fieldnames=fields)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: (f"{row[key]:.4f}" if isinstance(row.get(key), float) else row.get(key, ""))
+                             for key in fields})
+
+    failed = sum(row["status"] == "failed" for row in rows)
+    unsteady = sum(row["status"] == "unsteady" for row in rows)
+    bench.report(code=code, powers=len(rows), failed_runs=failed, unsteady_runs=unsteady)
+    small, pin, pout = compression_point(rows)
+    bench.report(gain_small_db=small, p1db_in_dbm=pin, p1db_out_dbm=pout)
+    return 1 if failed else 0
+
+
+def main(argv):
+    if argv:
+        print("usage: python -m lna.compression", file=sys.stderr)
+        return 2
+    return bench_compression(ToneAmplifier(bench.Conditions.from_environment()))
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
