@@ -22,7 +22,7 @@ export PDK_ROOT PDK KLAYOUT_PYTHON
 
 .DELETE_ON_ERROR:
 
-.PHONY: all venv netlists layout layout-plot test pytest signoff amp feed-sweep coupling crossings clean
+.PHONY: all venv netlists layout layout-plot test pytest signoff amp feed-sweep coupling crossings curves p1db clean
 
 all: venv netlists layout amp
 
@@ -93,6 +93,18 @@ coupling: venv netlists layout
 
 crossings: venv netlists layout
 	$(call RECORD,crossings)
+
+# Curve records run two simulations at a time, and their tables and plots are
+# renewed from whatever the run left before make fails with its verdict.
+CURVES = signoff run -j 2 records/$(1).toml; status=$$?; \
+	$(VPY) tools/record.py $(1) doc/records/$(1).csv && \
+	$(VPY) tools/plot_curves.py $(1) && exit $$status
+
+curves: venv netlists layout
+	$(call CURVES,curves)
+
+p1db: venv netlists layout
+	$(call CURVES,compression)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
