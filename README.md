@@ -73,9 +73,11 @@ The make targets are listed below.
 | `make layout-plot` | renews the picture of the core, doc/plots/lna_core_layout.png |
 | `make coupling` | record outside CI: the least K with pairs of inductors coupled, doc/records/coupling.csv |
 | `make crossings` | record outside CI: the crossings of the corners, doc/records/crossings.csv |
+| `make curves` | record outside CI: S parameters, noise figure and S21 against temperature at the three corners, doc/records/curves*.csv and doc/plots/curves_*.png |
+| `make p1db` | record outside CI: input 1 dB compression at 27 GHz at typical, doc/records/compression.csv, doc/records/p1db.csv and doc/plots/p1db.png |
 | `make feed-sweep` | record on the schematic: the R_FEED1 sweep, doc/feed_sweep.csv and doc/plots/feed_sweep.png |
 
-A record is tabulated whatever its verdict, and make then fails with it. `python3 tools/gen_routes.py` writes circuits/routes.spice and doc/routes.rst after a route changes.
+A record is tabulated whatever its verdict, and make then fails with it. The curve records also copy their curves into doc/records/ and draw them into doc/plots/ with tools/plot_curves.py. `python3 tools/gen_routes.py` writes circuits/routes.spice and doc/routes.rst after a route changes.
 
 The project needs `signoff`, the sign-off tool installed on its machines. It judges what the project builds and holds each figure to the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The other tools are ngspice, xschem, Magic, Netgen, KLayout (with its Python module, in $PYTHON_EXE) and the IHP SG13G2 kit under PDK_ROOT, and numpy, scipy, scikit-rf, matplotlib and pytest from PyPI. .ci/run installs the system packages, checks for every tool and calls `make test`.
 
@@ -86,9 +88,9 @@ The project needs `signoff`, the sign-off tool installed on its machines. It jud
 | circuits/ | leaf schematics and symbols, the core sheet, top level, route estimates, inductor model |
 | layout/ | one Magic Tcl script a cell, their helpers and the kit PCell writer |
 | benches/ | plain ngspice decks of the DAC and of each drawn cell |
-| lna/ | S-parameter, noise and trim code, the command benches and the coupling record |
+| lna/ | S-parameter, noise and trim code, the command benches and the benches of the records |
 | signoff/ | configurations, locked limits, shared corners, cells and benches, pending list |
 | records/ | configurations of the records outside CI |
 | tests/ | pytest tests, their own inputs in tests/cases/, deliberate test bugs in tests/faults/ |
-| tools/ | generators of the DAC schematic and the route estimates, record tables, layout picture |
+| tools/ | generators of the DAC schematic and the route estimates, record tables, curve plots, layout picture |
 | doc/ | layout, design review, design notes, records, R_FEED1 sweep, plots |
