@@ -175,6 +175,14 @@ the amp testbench at the trimmed code.
      - 2.58 dB
      - 1.92 dB (fast, -40 C)
      - 3.52 dB (slow, 125 C)
+   * - S22 over 25 to 29 GHz, greatest (curves record)
+     - -2.9 dB
+     -
+     - -1.6 dB (fast, 125 C)
+   * - Input 1 dB compression at 27 GHz (compression record)
+     - -28.9 dBm
+     -
+     -
 
 The specification bounds supply power at typical only (12 mW). At the slow
 corner the trim raises the code to 23 to recover the gain, so the supply
@@ -279,12 +287,51 @@ at typical.
 8. Linearity
 ============
 
-LINEARITY
+The input 1 dB compression point at 27 GHz was found from transient runs
+of the extracted core at typical and code 16 (``make p1db``,
+records/compression.toml, doc/records/p1db.csv), one run for each
+available input power from -40 to -10 dBm in 2 dB steps, each after the
+bias had settled. The gain is 27.22 dB at -40 dBm, rises by 0.1 dB up to
+-32 dBm and then falls. The input 1 dB compression point is -28.9 dBm and
+the output power there is -2.7 dBm into 50 ohm.
+
+.. image:: plots/p1db.png
+   :width: 560
+
+The runs from -24 dBm up stopped with a time step too small in the cascode
+HBT, whose collector swings beyond its rated collector-emitter voltage at
+the top of the swing and into saturation at the bottom. Those powers are
+recorded as failed, so the record's verdict is FAIL, and the amplifier is
+characterised up to -26 dBm of input only. Note that the tone testbench of
+the function rows runs at -30 dBm, 1.1 dB below the compression point, so
+its gain (26.74 dB at typical) is 0.5 dB below the small-signal S21.
 
 9. Typical curves
 =================
 
-CURVES
+The curves below were run at the code trimmed at 27 C and at each corner's
+own supplies and temperature (``make curves``, records/curves.toml, tables
+in doc/records/curves_*.csv).
+
+.. image:: plots/curves_sparameters.png
+   :width: 600
+
+The output match is narrow. S22 is -11.4 dB at 27 GHz at typical but
+-2.9 dB at 25 GHz, and at the fast corner it reaches -1.6 dB at 25 GHz and
+-5.5 dB at 27 GHz. The specification has no row on S22, and a following
+stage must tolerate this match. S12 stays below -48 dB in the band.
+
+.. image:: plots/curves_noise_figure.png
+   :width: 600
+
+Over 25 to 29 GHz the noise figure stays within 0.08 dB of its value at
+27 GHz at every corner, and its worst is 3.15 dB (fast, 125 C).
+
+.. image:: plots/curves_temperature.png
+   :width: 600
+
+At a fixed code S21 at 27 GHz falls steadily with temperature, by 1.10 dB
+from -40 to 125 C at typical, 1.82 dB at slow and 0.74 dB at fast.
 
 10. Model
 =========
