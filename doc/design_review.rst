@@ -112,8 +112,9 @@ The cases of the second reading are listed in the table below.
        slow corner clamped at code 31 with 0.53 dB of error. The DAC is now
        (5 + code) x IREF/6 (+4.7 dB of current), and the worst error at the
        slow and fast corners over 30 samples each is 0.24 dB.
-     - own row gain_trim_mismatch_corners; HBT mismatch in the yield
-       record is listed with model_records in signoff/pending.
+     - own row gain_trim_mismatch_corners; the population record
+       (``make population``), which draws the HBT areas of Q1, Q2 and Q_REP
+       and trims 5000 parts at each corner within 0.31 dB.
    * - S3
      - K is judged only at the trimmed code, while the production trim
        probes codes 8 and 24 first.
@@ -166,8 +167,8 @@ extracted core, unless the row names a record.
        joins the stages on coll with a 4 um TopMetal2 strap. C_OUT sits
        beside Q3. Every leaf and lna_core has its layout key, so the
        amplifier runs and the block runs both simulate extractions.
-     - model_agreement, which stays in signoff/pending until the model is
-       built; the netlists in build/signoff/lna/netlists.
+     - model_agreement (at most 0.009 dB at every corner); the netlists in
+       build/signoff/lna/netlists.
    * - L3
      - Route and return inductance of the emitter loop is not extracted.
      - medium
@@ -184,7 +185,10 @@ extracted core, unless the row names a record.
        edge of stage one, L_D2 on the east edge of stage two, 115 um or more
        from the others. The record keeps K at 1.95 or more for a k of 0.01
        between the stage-one spirals, but any k of 0.01 on L_D2 takes K
-       below 1, so the case is open in signoff/pending (inductor_coupling).
+       below 1. Three damping attempts do not hold it (design notes, note
+       17), so the case is open in signoff/pending as out of reach
+       (inductor_coupling), and the datasheet gives the coupling below
+       which K stays above 1.
      - ``make coupling`` (records/coupling.toml), table in
        doc/records/coupling.csv.
    * - L5

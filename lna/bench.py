@@ -125,14 +125,14 @@ def ports(kind, volts=TONE_VOLTS):
     raise BenchError(f"unknown port kind {kind}")
 
 
-def pacing(start_ns, length_ns):
-    """A dummy source whose corners cap the time step at PACE_PS while the tone runs.
+def pacing(start_ns, length_ns, pace_ps=PACE_PS):
+    """A dummy source whose corners cap the time step at pace_ps while the tone runs.
 
     With long steps the trapezoidal rule detunes the 27 GHz networks (about 5 %
     at 8 points a cycle), and a global step limit would make the start-up slow.
     """
-    count = int(round(length_ns * 1000 / PACE_PS))
-    corners = " ".join(f"{start_ns + index * PACE_PS / 1000:.4f}n {index % 2}" for index in range(count + 1))
+    count = int(round(length_ns * 1000 / pace_ps))
+    corners = " ".join(f"{start_ns + index * pace_ps / 1000:.5f}n {index % 2}" for index in range(count + 1))
     return [f"vpace pace 0 pwl(0 0 {corners})", "rpace pace 0 1k"]
 
 

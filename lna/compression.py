@@ -14,6 +14,10 @@ SOURCE_OHM     = 50.0
 TONE_LENGTH_NS = 4.0
 LEAD_NS        = 20.0
 STEADY_DB      = 0.05
+
+# With the tone testbench's 1 ps pace the time step collapsed in the
+# saturating cascode from -24 dBm up, and at 0.25 ps every power converges.
+PACE_PS        = 0.25
 TABLE_FILE     = "p1db.csv"
 PROBES         = ["v(rfout)", "v(xlna.vbias)"]
 
@@ -34,7 +38,7 @@ class ToneAmplifier(bench.Amplifier):
         name = f"tone_{self.runs + 1:02d}.txt"
         body = (bench.supplies(vdd, vdd1, bench.RAMP_NS) + bench.reference(bench.RAMP_NS)
                 + bench.drivers(code, vdd, bench.RAMP_NS) + bench.ports("tone", source_volts(dbm))
-                + bench.pacing(bench.SETTLE_NS, TONE_LENGTH_NS))
+                + bench.pacing(bench.SETTLE_NS, TONE_LENGTH_NS, PACE_PS))
         control = ["save " + " ".join(PROBES),
                    f"tran {bench.STEP_PS}p {stop}n {bench.SETTLE_NS - LEAD_NS}n {bench.MAX_STEP_NS}n",
                    f"wrdata {name} " + " ".join(PROBES)]

@@ -115,10 +115,14 @@ def curves(record):
 
     labels = {corner: f"{corner} ({printed[corner]['temp_c']} C, code {codes[corner]})" for corner in CORNERS}
     sparameter_plot(record, result, tables["sparameters"], labels)
-    noise_plot(record, result, tables["noise_figure"], labels)
+    corner_plot(record, result, tables["noise_figure"], labels, "frequency_ghz", "nf_db",
+                ("frequency (GHz)", "noise figure, 290 K source (dB)"),
+                "Noise figure from .noise at the corner temperature, extracted core", "noise_figure", band=True)
     supplies = {corner: f"{corner} ({printed[corner]['vdd_v']} V and {printed[corner]['vdd1_v']} V, code {codes[corner]})"
                 for corner in CORNERS}
-    temperature_plot(record, result, tables["temperature"], supplies)
+    corner_plot(record, result, tables["temperature"], supplies, "temp_c", "s21_db",
+                ("temperature (C)", "|S21| at 27 GHz (dB)"),
+                "S21 at 27 GHz against temperature at the code trimmed at 27 C, extracted core", "temperature")
 
 
 def sparameter_plot(record, result, by_corner, labels):
@@ -144,37 +148,23 @@ def sparameter_plot(record, result, by_corner, labels):
     save(figure, PLOTS / f"{record}_sparameters.png", record, "lna/curves.py")
 
 
-def noise_plot(record, result, by_corner, labels):
+def corner_plot(record, result, by_corner, labels, x, y, axis_labels, title, name, marker="o-", band=False):
+    """One curve a corner against one column of the curve tables."""
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     for corner in CORNERS:
         rows = by_corner[corner]
-        axes.plot(column(rows, "frequency_ghz"), column(rows, "nf_db"), "o-", ms=3, color=COLOURS[corner],
+        axes.plot(column(rows, x), column(rows, y), marker, ms=3 if band else 4, color=COLOURS[corner],
                   label=labels[corner])
-    axes.axvspan(*BAND_GHZ, color="0.9", zorder=0)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("noise figure, 290 K source (dB)")
+    if band:
+        axes.axvspan(*BAND_GHZ, color="0.9", zorder=0)
+    axes.set_xlabel(axis_labels[0])
+    axes.set_ylabel(axis_labels[1])
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
-    axes.set_title("Noise figure from .noise at the corner temperature, extracted core", fontsize=10)
+    axes.set_title(title, fontsize=10)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     caption(figure, record, result, "lna/curves.py")
-    save(figure, PLOTS / f"{record}_noise_figure.png", record, "lna/curves.py")
-
-
-def temperature_plot(record, result, by_corner, labels):
-    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
-    for corner in CORNERS:
-        rows = by_corner[corner]
-        axes.plot(column(rows, "temp_c"), column(rows, "s21_db"), "o-", ms=4, color=COLOURS[corner],
-                  label=labels[corner])
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("|S21| at 27 GHz (dB)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    axes.set_title("S21 at 27 GHz against temperature at the code trimmed at 27 C, extracted core", fontsize=10)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    caption(figure, record, result, "lna/curves.py")
-    save(figure, PLOTS / f"{record}_temperature.png", record, "lna/curves.py")
+    save(figure, PLOTS / f"{record}_{name}.png", record, "lna/curves.py")
 
 
 # ----------------------------------------------------------------------------
