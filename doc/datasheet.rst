@@ -224,7 +224,7 @@ The codes and errors that the trim testbench found are given below.
 Over 30 mismatch samples at each corner the worst error is 0.21 dB at
 typical and 0.24 dB at fast. The model draws 5000 parts at each corner
 (``make population``, section 10). Their trimmed codes and their errors
-are shown below. No part clamped, and the worst error is 0.31 dB.
+are shown below. No part clamped, and the worst error is 0.32 dB.
 
 .. image:: plots/trim_codes.png
    :width: 560
@@ -404,21 +404,25 @@ in the table below.
      - 15 to 31
      - 9 to 20
    * - Trimmed gain error, mean and sigma
-     - -0.002, 0.117 dB
+     - 0.001, 0.117 dB
      - 0.002, 0.078 dB
-     - 0.005, 0.141 dB
+     - 0.004, 0.142 dB
    * - Worst trimmed gain error
-     - 0.25 dB
-     - 0.19 dB
-     - 0.31 dB
+     - 0.24 dB
+     - 0.26 dB
+     - 0.32 dB
    * - Least S21 over the band at -40, 27 and 125 C
-     - 24.02 dB
-     - 22.15 dB
-     - 24.48 dB
+     - 24.01 dB
+     - 22.10 dB
+     - 24.49 dB
    * - Greatest drift, -40 to 125 C
      - 1.15 dB
      - 1.90 dB
-     - 0.80 dB
+     - 0.78 dB
+   * - Seed of the HBT draws
+     - 874226
+     - 251182
+     - 550487
    * - Yield on gain_trim, gain_band and gain_drift
      - 100 %
      - 100 %

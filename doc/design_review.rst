@@ -114,7 +114,7 @@ The cases of the second reading are listed in the table below.
        slow and fast corners over 30 samples each is 0.24 dB.
      - own row gain_trim_mismatch_corners; the population record
        (``make population``), which draws the HBT areas of Q1, Q2 and Q_REP
-       and trims 5000 parts at each corner within 0.31 dB.
+       and trims 5000 parts at each corner within 0.32 dB.
    * - S3
      - K is judged only at the trimmed code, while the production trim
        probes codes 8 and 24 first.

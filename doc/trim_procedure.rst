@@ -106,35 +106,42 @@ on the gain law that the model gives each part.
      - 1
      - 16
      - 0.0001 dB
-   * - trim testbench, slow and fast
+   * - trim testbench, slow
      - extracted core
-     - 1 each
-     - see the datasheet
-     - 0.12 dB (fast)
+     - 1
+     - 23
+     - 0.001 dB
+   * - trim testbench, fast
+     - extracted core
+     - 1
+     - 14
+     - 0.12 dB
    * - trim testbench, 30 mismatch samples at each corner
      - extracted core
      - 90
-     -
-     - 0.24 dB (fast)
+     - 13 to 20, 20 to 30, 10 to 17
+     - 0.21 dB (typical), 0.24 dB (fast)
    * - population, typical
      - model
      - 5000
      - 10 to 23
-     - 0.25 dB
+     - 0.24 dB
    * - population, slow
      - model
      - 5000
      - 15 to 31
-     - 0.19 dB
+     - 0.26 dB
    * - population, fast
      - model
      - 5000
      - 9 to 20
-     - 0.31 dB
+     - 0.32 dB
 
 The population's spread of trimmed gain is 0.12 dB (one sigma) at typical,
 0.08 dB at slow and 0.14 dB at fast, and its histograms are in the
-datasheet.
+datasheet. Its seeds are printed in doc/records/population.csv, one for
+each corner, and the DAC runs use the kit's mismatch models at seeds 1 to
+30.
 
 5. Tester error budget
 ======================
@@ -154,24 +161,24 @@ the error of the kept code was taken from the model.
      - Worst abs(e), fast
      - Parts within 1.0 dB
    * - 0 (exact reading)
-     - 0.25 dB
-     - 0.19 dB
-     - 0.31 dB
+     - 0.24 dB
+     - 0.26 dB
+     - 0.32 dB
      - 15000 of 15000
    * - 0.05 dB
-     - 0.30 dB
-     - 0.29 dB
-     - 0.35 dB
+     - 0.32 dB
+     - 0.26 dB
+     - 0.34 dB
      - 15000 of 15000
    * - 0.10 dB
-     - 0.43 dB
-     - 0.41 dB
      - 0.47 dB
+     - 0.38 dB
+     - 0.53 dB
      - 15000 of 15000
    * - 0.20 dB
-     - 0.86 dB
-     - 0.76 dB
-     - 0.72 dB
+     - 0.74 dB
+     - 0.77 dB
+     - 0.77 dB
      - 15000 of 15000
 
 The budget against the specification's 1.0 dB is given in the table
@@ -194,8 +201,8 @@ of G_NOM.
      - 1.0 dB
 
 With 0.10 dB of repeatability every simulated part passes the 0.5 dB limit,
-and the worst true error is 0.47 dB. With 0.20 dB, 99.2 % of the parts pass
-at typical, 99.8 % at slow and 98.9 % at fast, and the worst true error of
+and the worst true error is 0.53 dB. With 0.20 dB, 99.3 % of the parts pass
+at typical, 99.7 % at slow and 99.0 % at fast, and the worst true error of
 a passed part is 0.77 dB. Three sigma of such a tester (0.6 dB) does not fit
 the budget, so it must average four readings at each code, which halves its
 sigma.

@@ -22,7 +22,7 @@ HELD_BACK      = ((10, 27.0, "nominal"), (22, 85.0, "corner"))
 
 PARTS          = 5000
 DAC_SAMPLES    = 30
-SEED           = 20261221
+SEED           = 1
 
 # Repeatability (one sigma) of the tester's S21 reading, and the limit on
 # the kept reading that passes a part, for the budget of the trim procedure
@@ -156,6 +156,11 @@ def replica_currents(conditions, seed):
 # Parts
 # ----------------------------------------------------------------------------
 
+def seed_of(corner):
+    """The population's seed at a corner, short enough to print whole."""
+    return 100000 + zlib.crc32(f"{SEED} {corner}".encode()) % 900000
+
+
 def draw_areas(generator, parts):
     area = lambda count: generator.normal(1.0, AREA_SIGMA, (parts, count)).mean(axis=1)
     q1, q2, replica = area(Q1_INSTANCES), area(Q2_INSTANCES), area(QREP_INSTANCES)
@@ -231,7 +236,7 @@ def held_back(conditions, grids):
 
 def population(conditions, grids, ratios):
     trim_point, operating = conditions_of(conditions)
-    generator = np.random.default_rng(SEED + zlib.crc32(conditions.corner.encode()))
+    generator = np.random.default_rng(seed_of(conditions.corner))
     q1, q2, replica = draw_areas(generator, PARTS)
     dac = np.arange(PARTS) % len(ratios)
     first, second = stage_levels(ratios[dac], q1, q2, replica)
@@ -291,7 +296,7 @@ def bench_population(conditions):
     write_parts(os.path.join(conditions.folder, "population.csv"), parts)
 
     error = np.abs(parts["error_db"])
-    figures = {"parts": PARTS, "dac_samples": DAC_SAMPLES, "seed": SEED + zlib.crc32(conditions.corner.encode())}
+    figures = {"parts": PARTS, "dac_samples": DAC_SAMPLES, "seed": seed_of(conditions.corner)}
     for label, (predicted, transistors) in checks.items():
         figures[f"heldback_{label}_model_db"] = predicted
         figures[f"heldback_{label}_transistor_db"] = transistors

@@ -46,7 +46,7 @@ The figures below come from `make test` on 2026-12-22, that is `signoff run sign
 
 Every row is met on the extracted core at all three corners, at -40, 27 and 125 C and over the mismatch samples, and the three planted faults are caught, so `signoff run signoff/lna.toml` ends in SIGNOFF PASS. The stretch drift row is missed (1.82 dB at the slow corner) and is printed as such. The cells' own configurations end in SIGNOFF PASS. signoff/pending lists what stays open: the stretch drift row and the coupling of the output spiral, which three recorded attempts show out of reach at a k of 0.01 (the datasheet gives the placement rule that keeps the amplifier stable).
 
-The model's population (`make population`, 5000 parts at each corner) trims every part within 0.31 dB of G_NOM, with 100 % yield on the gain, trim and drift limits.
+The model's population (`make population`, 5000 parts at each corner) trims every part within 0.32 dB of G_NOM, with 100 % yield on the gain, trim and drift limits.
 
 ## 3 Ports
 
