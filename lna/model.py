@@ -349,6 +349,8 @@ def bench_model(conditions):
         raise ModelError("the model and the amplifier were run on different frequencies")
     transistor_nf = amplifier.noise_figure(MODEL_CODE, c.temp, c.vdd, c.vdd1)
 
+    print("note: figures named model come from the cascade of the stage blocks, those named transistor "
+          "from the whole amplifier, and the errors compare the two")
     s21_model = float(at_frequency(model_s21, model.f, F_MODEL))
     s21_transistor = float(at_frequency(transistor_s21, transistors.f, F_MODEL))
     bench.report(code=MODEL_CODE,

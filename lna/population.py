@@ -295,6 +295,8 @@ def bench_population(conditions):
     tester, parts = population(conditions, grids, ratios)
     write_parts(os.path.join(conditions.folder, "population.csv"), parts)
 
+    print("note: every figure below comes from the model, except those named transistor, which come from "
+          "the whole amplifier at the held-back points")
     error = np.abs(parts["error_db"])
     figures = {"parts": PARTS, "dac_samples": DAC_SAMPLES, "seed": seed_of(conditions.corner)}
     for label, (predicted, transistors) in checks.items():
