@@ -26,11 +26,12 @@ degeneration (L_S1), matched for noise and input together through the
 series inductor L_IN. Its bias reaches the base through R_FEED1 at the
 pad side of L_IN, behind the input DC block C_IN, so the feed resistor
 shunts a 50 ohm node rather than the base. Stage two is an npn13G2 cascode
-with a series RC damper at its input and its output matched to 50 ohm
-through C_OUT. Both stages take their base voltage from one diode-connected
-HBT replica (lna_bias), fed at four times the output of a 5-bit current
-DAC (trim_dac) that scales the PTAT reference current at IREF. A PTAT
-collector current keeps gm = Ic/VT nearly constant over temperature.
+with a series RC damper at its input, and its tank L_D2 drives RFOUT
+through the series capacitor C_OUT. Both stages take their base voltage
+from one diode-connected HBT replica (lna_bias), fed at four times the
+output of a 5-bit current DAC (trim_dac) that scales the PTAT reference
+current at IREF. A PTAT collector current keeps gm = Ic/VT nearly constant
+over temperature.
 
 The signal path is shown below. The dotted box is the edge of the drawn
 core (lna_core) and each * is a pin of it. The inductors are lumped models
@@ -118,7 +119,7 @@ The macro is specified over the conditions in the table below.
      - 1.14 V
      - 1.2 V
      - 1.26 V
-   * - Junction temperature
+   * - Temperature
      - -40 C
      - 27 C
      - 125 C
@@ -141,7 +142,8 @@ with 100 ps edges.
 4. Electrical characteristics
 =============================
 
-Every row of the specification is given in the table below, with the least
+Every row of the specification and of the project's own is given in the
+table below, generated from the run by ``make datasheet``, with the least
 and the greatest value over the three corners, the temperatures and the
 mismatch samples that the row covers. The typical column is the value at
 typical and 27 C, or the median of the typical mismatch samples for a row
@@ -149,8 +151,9 @@ judged over samples.
 
 .. include:: characteristics.rst
 
-The figures that the rows do not bound are given in the next table, from
-the amp testbench at the trimmed code.
+Further figures of the amp testbench at the trimmed code, and two from the
+records, are given in the next table with the corner and temperature of
+each extreme.
 
 .. list-table::
    :header-rows: 1
@@ -276,11 +279,12 @@ it, as the design notes record.
 7. Power-up
 ===========
 
-The tone testbench ramps both supplies, IREF and the code pins from zero
-in 1 ns. VBIAS settles within 1 % in 40 ns at typical, 37 ns at slow and
-45 ns at fast, without overshoot (below 0.0001 %). The supplies were not
-ramped in turn, so the order of the rails was not simulated. The replica, its feed resistor and the VBIAS bypass form a local
-loop. A 5 uA current step into VBIAS with a 50 ps edge overshoots by 1.9 %
+The tone testbench ramps both supplies and IREF from zero in 1 ns and
+raises the code pins at 1 ns with 100 ps edges. VBIAS settles within 1 %
+in 40 ns at typical, 37 ns at slow and 45 ns at fast, without overshoot
+(below 0.0001 %). The supplies were ramped together, so the order of the
+rails was not simulated. The replica, its feed resistor and the VBIAS
+bypass form a local loop. A 5 uA current step into VBIAS with a 50 ps edge overshoots by 1.9 %
 at typical and 4.0 % at fast (code 31), and settles within 2 % in 1.4 ns
 at typical.
 

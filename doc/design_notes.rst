@@ -313,3 +313,14 @@ The least K stays above 1 at every corner for a k of 0.0005 of either sign
 on every pair (1.43 at the fast corner at -40 C), and for 0.002 on L_S1 or
 L_D1 with L_D2 (1.02). For L_IN with L_D2 a k of -0.001 already takes it
 to 0.83. The datasheet gives these as the placement rule for the spirals.
+
+18. The output match is narrow
+==============================
+
+The curves record (``make curves``) shows S22 of -11.4 dB at 27 GHz at
+typical but -2.9 dB at 25 GHz, and -1.6 dB at 25 GHz at the fast corner.
+C_OUT in series with the L_D2 tank is a single L-section, tuned for gain
+at 27 GHz, and the high tank impedance that gives the gain also narrows
+the match. A second section, or a lower tank impedance, would widen it at
+the cost of gain and would move every record, so the match is left as it
+is. The specification has no row on S22, and the datasheet states it.
