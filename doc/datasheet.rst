@@ -183,7 +183,7 @@ each extreme.
      -
      - -1.6 dB (fast, 125 C)
    * - Input 1 dB compression at 27 GHz (compression record)
-     - -28.9 dBm
+     - -29.0 dBm
      -
      -
 
@@ -295,20 +295,20 @@ The input 1 dB compression point at 27 GHz was found from transient runs
 of the extracted core at typical and code 16 (``make p1db``,
 records/compression.toml, doc/records/p1db.csv), one run for each
 available input power from -40 to -10 dBm in 2 dB steps, each after the
-bias had settled. The gain is 27.22 dB at -40 dBm, rises by 0.1 dB up to
--32 dBm and then falls. The input 1 dB compression point is -28.9 dBm and
-the output power there is -2.7 dBm into 50 ohm.
+bias had settled. The gain is 27.24 dB at -40 dBm, rises by 0.07 dB up to
+-32 dBm and then falls. The input 1 dB compression point is -29.0 dBm and
+the output power there is -2.7 dBm into 50 ohm. The output saturates at
+about +1.2 dBm from -20 dBm of input up.
 
 .. image:: plots/p1db.png
    :width: 560
 
-The runs from -24 dBm up stopped with a time step too small in the cascode
-HBT, whose collector swings beyond its rated collector-emitter voltage at
-the top of the swing and into saturation at the bottom. Those powers are
-recorded as failed, so the record's verdict is FAIL, and the amplifier is
-characterised up to -26 dBm of input only. Note that the tone testbench of
-the function rows runs at -30 dBm, 1.1 dB below the compression point, so
-its gain (26.74 dB at typical) is 0.5 dB below the small-signal S21.
+At -24 and -22 dBm the output still moved by 0.06 to 0.07 dB between the
+last two 16-cycle windows, so those two points are marked as not settled,
+while VBIAS shifts by up to 9.5 mV at -10 dBm. Note that the tone
+testbench of the function rows runs at -30 dBm, 1.0 dB below the
+compression point, so its gain (26.74 dB at typical) is 0.5 dB below the
+small-signal S21.
 
 9. Typical curves
 =================
