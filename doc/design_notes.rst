@@ -324,3 +324,25 @@ at 27 GHz, and the high tank impedance that gives the gain also narrows
 the match. A second section, or a lower tank impedance, would widen it at
 the cost of gain and would move every record, so the match is left as it
 is. The specification has no row on S22, and the datasheet states it.
+
+19. The compression tones stalled above -26 dBm
+===============================================
+
+The first compression record (``make p1db``) paced the tone at 1 ps, as the
+tone testbench does, and every run from -24 dBm up stopped with a time step
+too small in Q3, whose collector then swings from 0.4 V into saturation and
+up to 3.2 V. Paced at 0.25 ps every power converges, and the small-signal
+gain reads 27.24 dB, the same as S21 at code 16. The record now uses that
+pace.
+
+20. A VBIAS bypass on the wrong node does not move the model
+============================================================
+
+Moving the four VBIAS bypass capacitors of lna_bias to the replica's base,
+in a copy of the extracted netlists at the fast corner, raised the coupling
+that the model's cut drops from -90 dB to -76 dB and left the model's error
+at 0.009 dB. The drains of the mirror's PMOS devices and Q_REP still hold
+VBIAS near AC ground, and the feed resistors of about 1.9 kohm attenuate
+what is left. That slip was therefore not used as the model's fault. A
+stage-one collector returned to the 1.5 V rail in the top level is used
+instead, and it moves the model's error to 0.63 dB at the fast corner.
