@@ -14,7 +14,7 @@ vdd      vdd     0       {vdd}
 xrep     vbias   replica
 
 *----------------------------------------------------------------------- stage
-xstage   in      coll3   out     vbias   vdd     0       lna_stage2
+xstage   in      coll3   out     vbias   0       vdd     0       lna_stage2
 
 *----------------------------------------------------------------------- load inductor
 * L_D2 as in the top level, with a 0 V source that reads the collector current

@@ -3,11 +3,11 @@
 * ----------------------------------------------------------------------------
 
 * Needs ind_q15.spice and lna_core (netlisted or extracted) ahead of it.
-.subckt lna rfin rfout iref d0 d1 d2 d3 d4 vdd1 vdd vss
+.subckt lna rfin rfout iref d0 d1 d2 d3 d4 gl vdd1 vdd vss
 
 * ---------------------------------------------------------------- core
 xcore  rfin_core rfout_core feed_core base_core emit_core coll_core coll3_core vbias
-+      iref d0 d1 d2 d3 d4 vdd1 vdd vss  lna_core
++      iref d0 d1 d2 d3 d4 gl vdd1 vdd vss  lna_core
 
 * ---------------------------------------------------------------- routes
 * Magic extracts no inductance or resistance, so the drawn RF routes stand
@@ -15,10 +15,10 @@ xcore  rfin_core rfout_core feed_core base_core emit_core coll_core coll3_core v
 .include "routes.spice"
 
 * ---------------------------------------------------------------- inductors, Q = 15
-xlin   feed  base   ind_q15 l=330p
+xlin   feed  base   ind_q15 l=400p
 xls1   emit  ls1    ind_q15 l=90p
-xld1   coll  ld1    ind_q15 l=165p
-xld2   coll3 ld2    ind_q15 l=555p
+xld1   coll  ld1    ind_q15 l=150p
+xld2   coll3 ld2    ind_q15 l=410p
 
 * ---------------------------------------------------------------- collector current senses
 * The benches read the collector currents here, outside the core, since

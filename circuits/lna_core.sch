@@ -19,6 +19,7 @@ C {iopin.sym} -400 0 0 0 {name=p11 lab=d1}
 C {iopin.sym} -400 40 0 0 {name=p12 lab=d2}
 C {iopin.sym} -400 80 0 0 {name=p13 lab=d3}
 C {iopin.sym} -400 120 0 0 {name=p14 lab=d4}
+C {iopin.sym} -400 280 0 0 {name=p18 lab=gl}
 C {iopin.sym} -400 160 0 0 {name=p15 lab=vdd1}
 C {iopin.sym} -400 200 0 0 {name=p16 lab=vdd}
 C {iopin.sym} -400 240 0 0 {name=p17 lab=vss}
@@ -36,8 +37,9 @@ C {lab_pin.sym} 550 -400 0 0 {name=l9 sig_type=std_logic lab=coll}
 C {lab_pin.sym} 550 -380 0 0 {name=l10 sig_type=std_logic lab=coll3}
 C {lab_pin.sym} 550 -360 0 0 {name=l11 sig_type=std_logic lab=rfout}
 C {lab_pin.sym} 550 -340 0 0 {name=l12 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 550 -320 0 0 {name=l13 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 550 -300 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 550 -320 0 0 {name=l27 sig_type=std_logic lab=gl}
+C {lab_pin.sym} 550 -300 0 0 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 550 -280 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {lna_bias.sym} 200 0 0 0 {name=xbias}
 C {lab_pin.sym} 50 0 0 0 {name=l15 sig_type=std_logic lab=idac}
 C {lab_pin.sym} 50 20 0 0 {name=l16 sig_type=std_logic lab=vbias}

@@ -8,17 +8,10 @@ C {iopin.sym} -400 -400 0 0 {name=p1 lab=in}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=coll3}
 C {iopin.sym} -400 -320 0 0 {name=p3 lab=out}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=vbias}
+C {iopin.sym} -400 -440 0 0 {name=p7 lab=gl}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=vss}
 T {Second stage, cascode with divider-biased common base} -400 -520 0 0 0.4 0.4 {}
-T {Damper, 55 ohm in series with 37.5 fF to ground. It lowers the Q of the interstage
-so that Q1 shows no negative input resistance below the L_D1 resonance} -40 -380 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 -260 0 0 {name=RDAMP w=6e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -290 0 0 {name=l1 sig_type=std_logic lab=in}
-C {lab_pin.sym} 0 -230 0 0 {name=l2 sig_type=std_logic lab=damp}
-C {sg13g2_pr/cap_cmim.sym} 160 -260 0 0 {name=CDAMP model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 160 -290 0 0 {name=l3 sig_type=std_logic lab=damp}
-C {lab_pin.sym} 160 -230 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {C_C, 1.13 pF coupling} 360 -350 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -260 0 0 {name=CC model=cap_cmim w=27.3e-6 l=27.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -290 0 0 {name=l5 sig_type=std_logic lab=in}
@@ -65,11 +58,39 @@ T {Cascode base bypass, 2 pF} 300 140 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 340 230 0 0 {name=CCASC model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 340 200 0 0 {name=l33 sig_type=std_logic lab=casc}
 C {lab_pin.sym} 340 260 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {C_OUT, 32 fF series arm of the output L match with L_D2} 520 140 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 560 230 0 0 {name=COUT model=cap_cmim w=4.53e-6 l=4.53e-6 m=1 spiceprefix=X}
+T {C_OUT, 86 fF series arm of the output L-section with L_D2} 520 140 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 560 230 0 0 {name=COUT model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 560 200 0 0 {name=l35 sig_type=std_logic lab=coll3}
 C {lab_pin.sym} 560 260 0 0 {name=l36 sig_type=std_logic lab=out}
 T {VDD decoupling, 1.36 pF} 720 140 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 760 230 0 0 {name=CDEC2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 760 200 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 760 260 0 0 {name=l38 sig_type=std_logic lab=vss}
+T {R_LOAD, 229 ohm across L_D2. With the spiral's own 1.1 kohm it sets
+190 ohm at coll3, which C_OUT and L_D2 match to 50 ohm. It carries only
+the spiral's DC drop} 920 140 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 960 230 0 0 {name=RLOAD w=2e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 200 0 0 {name=l39 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 960 260 0 0 {name=l40 sig_type=std_logic lab=coll3}
+T {Gain step leg, about 27 ohm at the interstage node when GL is high.
+C_STEP, 0.44 pF, keeps DC off the leg. R_STEP, 15.6 ohm, sets most of the
+step, so the switch's drift with temperature moves it less} -40 360 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 460 0 0 {name=CSTEP model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 430 0 0 {name=l41 sig_type=std_logic lab=in}
+C {lab_pin.sym} 0 490 0 0 {name=l42 sig_type=std_logic lab=step}
+C {sg13g2_pr/rppd.sym} 160 460 0 0 {name=RSTEP w=20e-6 l=0.95e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 160 430 0 0 {name=l43 sig_type=std_logic lab=step}
+C {lab_pin.sym} 160 490 0 0 {name=l44 sig_type=std_logic lab=sw}
+T {Switch, 48 um in twelve fingers, about 10 ohm on at 1.5 V.
+Its off drain adds about 20 fF to the leg, taken up in L_D1} 300 360 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 460 0 0 {name=MSTEP l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X ad=9.6p as=9.6p pd=55.2u ps=55.2u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 360 430 0 1 {name=l45 sig_type=std_logic lab=sw}
+C {lab_pin.sym} 320 460 0 0 {name=l46 sig_type=std_logic lab=gl}
+C {lab_pin.sym} 360 490 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 460 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {R_DRAIN, 15 kohm, holds the off drain at VSS, so that the high gain
+does not depend on what a power-up left on the leg} 600 360 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 640 460 0 0 {name=RDRAIN w=0.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 430 0 0 {name=l49 sig_type=std_logic lab=sw}
+C {lab_pin.sym} 640 490 0 0 {name=l50 sig_type=std_logic lab=vss}

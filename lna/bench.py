@@ -42,7 +42,7 @@ SETTLE_BAND    = 0.01
 COLLECTOR_PROBES = ["i(v.xlna.vic1)", "i(v.xlna.vic2)"]
 
 
-TOP_PORTS      = ["rfin", "rfout", "iref", "d0", "d1", "d2", "d3", "d4", "vdd1", "vdd", "vss"]
+TOP_PORTS      = ["rfin", "rfout", "iref", "d0", "d1", "d2", "d3", "d4", "gl", "vdd1", "vdd", "vss"]
 STEP_AMPS      = 5e-6
 STEP_CODES     = (0, 16, 31)
 STEP_AT_NS     = 1.0
@@ -90,15 +90,18 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
 
 
-def drivers(code, vdd, start_ns=None):
-    """Trim pins at 0 or VDD through 1 kohm, stepping up 100 ps after start_ns."""
+def drivers(code, vdd, start_ns=None, gl=0):
+    """Trim and mode pins at 0 or VDD through 1 kohm, stepping up 100 ps after start_ns."""
+    if gl not in (0, 1):
+        raise BenchError(f"GL must be 0 or 1, not {gl}")
+    pins = [(f"d{bit}", level) for bit, level in enumerate(code_bits(code))] + [("gl", gl)]
     lines = []
-    for bit, level in enumerate(code_bits(code)):
+    for pin, level in pins:
         if start_ns is None or not level:
             source = f"dc {vdd * level}"
         else:
             source = f"pwl(0 0 {start_ns}n 0 {start_ns + 0.1}n {vdd})"
-        lines += [f"vd{bit} dsrc{bit} 0 {source}", f"rd{bit} dsrc{bit} d{bit} 1k"]
+        lines += [f"v{pin} {pin}src 0 {source}", f"r{pin} {pin}src {pin} 1k"]
     return lines
 
 
@@ -138,7 +141,7 @@ def pacing(start_ns, length_ns, pace_ps=PACE_PS):
 
 def deck(conditions, title, body, temp, vdd, vdd1, control, flat=False, top=TOP_LEVEL):
     amplifier = top_level(top) if flat else [f'.include "{top}"',
-                                          "xlna rfin rfout iref d0 d1 d2 d3 d4 vdd1 vdd 0 lna"]
+                                          "xlna rfin rfout iref d0 d1 d2 d3 d4 gl vdd1 vdd 0 lna"]
     lines = [f"* segura-ka {title}",
              f'.include "{conditions.header}"',
              f'.include "{conditions.netlist}"',
@@ -206,9 +209,12 @@ def top_level(path=TOP_LEVEL):
 # ----------------------------------------------------------------------------
 
 class Amplifier:
-    def __init__(self, conditions, top=TOP_LEVEL):
+    """The whole amplifier in one mode: gl = 0 is high gain, 1 is low gain."""
+
+    def __init__(self, conditions, top=TOP_LEVEL, gl=0):
         self.conditions = conditions
         self.top = top
+        self.gl = gl
         self.runs = 0
         self.gains = {}
 
@@ -220,7 +226,7 @@ class Amplifier:
         return result
 
     def static(self, code, temp, vdd, vdd1):
-        return supplies(vdd, vdd1) + reference() + drivers(code, vdd)
+        return supplies(vdd, vdd1) + reference() + drivers(code, vdd, gl=self.gl)
 
     def s21_db(self, code, temp, vdd, vdd1):
         key = (code, temp, vdd, vdd1)
@@ -255,7 +261,7 @@ class Amplifier:
         """Transient from zero supplies; the tone starts once the bias has settled."""
         stop = SETTLE_NS + (TONE_NS if tone else 0.0)
         name = f"powerup_{self.runs + 1:02d}.txt"
-        body = (supplies(vdd, vdd1, RAMP_NS) + reference(RAMP_NS) + drivers(code, vdd, RAMP_NS)
+        body = (supplies(vdd, vdd1, RAMP_NS) + reference(RAMP_NS) + drivers(code, vdd, RAMP_NS, gl=self.gl)
                 + ports("tone" if tone else "quiet"))
         probes = ["v(rfout)", "v(xlna.vbias)", "i(vsupply)", "i(vsupply1)", *COLLECTOR_PROBES]
         if tone:

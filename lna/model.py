@@ -127,7 +127,7 @@ def block_deck(conditions, code, temp, vdd, vdd1, elements, raw_name, start, sto
              "xdac    iref idac d0 d1 d2 d3 d4 0 trim_dac",
              "xbias   idac vbias vdd 0 lna_bias",
              "xs1     s1_rfin s1_feed s1_base s1_emit s1_coll vbias vdd1 0 lna_stage1",
-             "xs2     s2_in s2_coll3 s2_out vbias vdd 0 lna_stage2",
+             "xs2     s2_in s2_coll3 s2_out vbias 0 vdd 0 lna_stage2",
              f"lchoke1 s1_rfin  0        {CHOKE_HENRIES}",
              f"lchoke2 s1_feed  dc_feed  {CHOKE_HENRIES}",
              f"lchoke3 s1_base  dc_base  {CHOKE_HENRIES}",
