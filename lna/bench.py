@@ -29,6 +29,7 @@ NOMINAL_VDD1   = 1.2
 TRIM_TEMP      = 27.0
 DRIFT_TEMPS    = (-40.0, 27.0, 125.0)
 STABILITY_CODES = (0, 8, 24, 31)
+LOW_STABILITY_CODES = (0, 31)
 IREF_AMPS      = 20e-6
 TONE_VOLTS     = 0.02
 SETTLE_NS      = 300.0
@@ -49,6 +50,13 @@ STEP_AT_NS     = 1.0
 STEP_STOP_NS   = 8.0
 STEP_MAX_PS    = 20
 PAD_FARADS     = 40e-15
+
+# GL toggles
+EDGE_NS          = 0.1
+MODE_SEGMENTS_NS = (2.0, 3.0, 3.0)
+MODE_BAND_DB     = 0.2
+ENVELOPE_CYCLES  = 2
+SETTLED_SHARE    = 0.5
 
 
 class BenchError(Exception):
@@ -90,19 +98,37 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
 
 
-def drivers(code, vdd, start_ns=None, gl=0):
-    """Trim and mode pins at 0 or VDD through 1 kohm, stepping up 100 ps after start_ns."""
+def drivers(code, vdd, start_ns=None, gl=0, toggles_ns=()):
+    """Trim and mode pins at 0 or VDD through 1 kohm, stepping up 100 ps after start_ns.
+
+    GL changes level at each time of toggles_ns, with a 100 ps edge.
+    """
     if gl not in (0, 1):
         raise BenchError(f"GL must be 0 or 1, not {gl}")
     pins = [(f"d{bit}", level) for bit, level in enumerate(code_bits(code))] + [("gl", gl)]
     lines = []
     for pin, level in pins:
-        if start_ns is None or not level:
+        if pin == "gl" and toggles_ns:
+            source = toggled(vdd, start_ns, gl, toggles_ns)
+        elif start_ns is None or not level:
             source = f"dc {vdd * level}"
         else:
-            source = f"pwl(0 0 {start_ns}n 0 {start_ns + 0.1}n {vdd})"
+            source = f"pwl(0 0 {start_ns}n 0 {start_ns + EDGE_NS}n {vdd})"
         lines += [f"v{pin} {pin}src 0 {source}", f"r{pin} {pin}src {pin} 1k"]
     return lines
+
+
+def toggled(vdd, start_ns, level, toggles_ns):
+    if start_ns is None or not level:
+        points, ready = [(0.0, vdd * level)], 0.0
+    else:
+        points, ready = [(0.0, 0.0), (start_ns, 0.0), (start_ns + EDGE_NS, vdd)], start_ns + EDGE_NS
+    for at in toggles_ns:
+        if at < ready:
+            raise BenchError(f"GL toggles at {at} ns, before its last edge ends at {ready} ns")
+        points += [(at, vdd * level), (at + EDGE_NS, vdd * (1 - level))]
+        level, ready = 1 - level, at + EDGE_NS
+    return "pwl(" + " ".join(f"{at:.4f}n {volts:g}" for at, volts in points) + ")"
 
 
 def reference(ramp_ns=None):
@@ -212,15 +238,22 @@ class Amplifier:
     """The whole amplifier in one mode: gl = 0 is high gain, 1 is low gain."""
 
     def __init__(self, conditions, top=TOP_LEVEL, gl=0):
+        if gl not in (0, 1):
+            raise BenchError(f"GL must be 0 or 1, not {gl}")
         self.conditions = conditions
         self.top = top
         self.gl = gl
         self.runs = 0
         self.gains = {}
 
+    @property
+    def tag(self):
+        """File name prefix, so that both modes can share one run folder."""
+        return "low_" if self.gl else ""
+
     def _run(self, name, text, require=(), from_operating_point=True):
         self.runs += 1
-        result = spice.run(text, self.conditions.folder, f"{name}_{self.runs:02d}", require=require)
+        result = spice.run(text, self.conditions.folder, f"{self.tag}{name}_{self.runs:02d}", require=require)
         if from_operating_point and result.transient_op:
             raise BenchError(f"{result.log_path}: the operating point needed ngspice's transient fallback")
         return result
@@ -241,7 +274,7 @@ class Amplifier:
         return self._run("s21", text, require=["s21_27"]).values["s21_27"]
 
     def sweep(self, code, temp, vdd, vdd1):
-        name = f"sweep_{code}_{self.runs + 1:02d}.s2p"
+        name = f"{self.tag}sweep_{code}_{self.runs + 1:02d}.s2p"
         body = self.static(code, temp, vdd, vdd1) + ports("sp")
         control = [f"sp lin {SWEEP_POINTS} {F_STABILITY[0]} {F_STABILITY[1]}",
                    "let Rbase = 50", f"wrs2p {name}"]
@@ -257,15 +290,16 @@ class Amplifier:
         density = self._run("noise", text, require=["inoise_27"]).values["inoise_27"]
         return rf.noise_figure_db(density, 50.0, temp)
 
-    def powerup(self, code, temp, vdd, vdd1, tone):
+    def powerup(self, code, temp, vdd, vdd1, tone, tone_ns=TONE_NS, toggles_ns=()):
         """Transient from zero supplies; the tone starts once the bias has settled."""
-        stop = SETTLE_NS + (TONE_NS if tone else 0.0)
-        name = f"powerup_{self.runs + 1:02d}.txt"
-        body = (supplies(vdd, vdd1, RAMP_NS) + reference(RAMP_NS) + drivers(code, vdd, RAMP_NS, gl=self.gl)
+        stop = SETTLE_NS + (tone_ns if tone else 0.0)
+        name = f"{self.tag}powerup_{self.runs + 1:02d}.txt"
+        body = (supplies(vdd, vdd1, RAMP_NS) + reference(RAMP_NS)
+                + drivers(code, vdd, RAMP_NS, gl=self.gl, toggles_ns=toggles_ns)
                 + ports("tone" if tone else "quiet"))
         probes = ["v(rfout)", "v(xlna.vbias)", "i(vsupply)", "i(vsupply1)", *COLLECTOR_PROBES]
         if tone:
-            body += pacing(SETTLE_NS, TONE_NS)
+            body += pacing(SETTLE_NS, tone_ns)
         control = ["save " + " ".join(probes),
                    f"tran {STEP_PS}p {stop}n 0 {MAX_STEP_NS}n",
                    f"wrdata {name} " + " ".join(probes)]
@@ -288,6 +322,9 @@ class Amplifier:
         return columns["scale"], columns["v(vbias)"]
 
     def trim(self):
+        # The code is always found in high gain, and low gain takes it from there.
+        if self.gl:
+            raise BenchError("a low-gain amplifier must take its code from a high-gain trim")
         measure = lambda code: self.s21_db(code, TRIM_TEMP, NOMINAL_VDD, NOMINAL_VDD1)
         return trim.search(measure, G_NOM_DB)
 
@@ -321,32 +358,46 @@ def worst_stability(by_code):
             (by_code[delta_code]["delta_max"], delta_code, by_code[delta_code]["delta_max_hz"]))
 
 
-def bench_amp(amplifier):
+def band_figures(amplifier, code, codes):
+    """Match and gain over the band and noise at one code, and the worst stability over codes."""
     c = amplifier.conditions
-    result = amplifier.trim()
-    network = amplifier.sweep(result.code, c.temp, c.vdd, c.vdd1)
+    network = amplifier.sweep(code, c.temp, c.vdd, c.vdd1)
     band = rf.in_band(network, *F_BAND)
-    s21 = rf.s_db(band, 2, 1)
-    s11 = rf.s_db(band, 1, 1)
     trimmed = rf.stability(network, *F_STABILITY)
 
     # Stability over the codes that production trim and users can set
-    by_code = {result.code: trimmed}
-    for code in STABILITY_CODES:
-        if code not in by_code:
-            by_code[code] = rf.stability(amplifier.sweep(code, c.temp, c.vdd, c.vdd1), *F_STABILITY)
+    by_code = {code: trimmed}
+    for other in codes:
+        if other not in by_code:
+            by_code[other] = rf.stability(amplifier.sweep(other, c.temp, c.vdd, c.vdd1), *F_STABILITY)
     worst_k, worst_delta = worst_stability(by_code)
 
+    return {"s21_min_db": float(rf.s_db(band, 2, 1).min()),
+            "s11_max_db": float(rf.s_db(band, 1, 1).max()),
+            "s22_max_db": float(rf.s_db(band, 2, 2).max()),
+            "k_min": worst_k[0], "k_min_code": worst_k[1], "k_min_ghz": worst_k[2] / 1e9,
+            "k_min_trimmed": trimmed["k_min"],
+            "delta_max": worst_delta[0], "delta_max_code": worst_delta[1],
+            "delta_max_ghz": worst_delta[2] / 1e9, "delta_max_trimmed": trimmed["delta_max"],
+            "nf_db": amplifier.noise_figure(code, c.temp, c.vdd, c.vdd1)}
+
+
+def bench_amp(amplifier):
+    c = amplifier.conditions
+    result = amplifier.trim()
+    figures = band_figures(amplifier, result.code, STABILITY_CODES)
     columns = amplifier.powerup(result.code, c.temp, c.vdd, c.vdd1, tone=False)
-    power = power_figures(columns, c.vdd, c.vdd1, SETTLE_NS)
-    report(code=result.code,
-           s21_min_db=float(s21.min()), s11_max_db=float(s11.max()),
-           k_min=worst_k[0], k_min_code=worst_k[1], k_min_ghz=worst_k[2] / 1e9,
-           k_min_trimmed=trimmed["k_min"],
-           delta_max=worst_delta[0], delta_max_code=worst_delta[1], delta_max_ghz=worst_delta[2] / 1e9,
-           delta_max_trimmed=trimmed["delta_max"],
-           nf_db=amplifier.noise_figure(result.code, c.temp, c.vdd, c.vdd1),
-           **power)
+    report(code=result.code, **figures, **power_figures(columns, c.vdd, c.vdd1, SETTLE_NS))
+
+
+def bench_low(amplifier):
+    c = amplifier.conditions
+    result = amplifier.trim()
+    low = Amplifier(c, top=amplifier.top, gl=1)
+    figures = band_figures(low, result.code, LOW_STABILITY_CODES)
+    high_db = amplifier.s21_db(result.code, c.temp, c.vdd, c.vdd1)
+    low_db = low.s21_db(result.code, c.temp, c.vdd, c.vdd1)
+    report(code=result.code, s21_db=low_db, s21_high_db=high_db, step_db=high_db - low_db, **figures)
 
 
 def bench_drift(amplifier):
@@ -372,14 +423,19 @@ def settled(time, values, before_ns):
     return final, overshoot, settle
 
 
-def tone_amplitude(time, values, frequency, cycles):
-    """Amplitude of the tone over the last whole cycles, with offset and slope removed."""
-    end = time[-1]
+def tone_amplitude(time, values, frequency, cycles, end=None):
+    """Amplitude of the tone over whole cycles up to end (default the last sample), offset and slope removed."""
+    end = time[-1] if end is None else end
     start = end - cycles / frequency
-    if np.count_nonzero(time >= start) < 8 * cycles:
-        raise BenchError(f"fewer than 8 samples a cycle over the last {cycles} cycles")
+    slack = 1e-3 / frequency
+    if start < time[0] - slack or end > time[-1] + slack:
+        raise BenchError(f"{cycles} cycles up to {end * 1e9:.4f} ns are not all in the record")
+    if np.count_nonzero((time >= start) & (time <= end)) < 8 * cycles:
+        raise BenchError(f"fewer than 8 samples a cycle over the {cycles} cycles up to {end * 1e9:.4f} ns")
     grid = np.linspace(start, end, cycles * 64, endpoint=False)
     samples = np.interp(grid, time, values)
+    if not np.all(np.isfinite(samples)):
+        raise BenchError(f"the tone up to {end * 1e9:.4f} ns is not finite")
     phase = 2 * np.pi * frequency * grid
     basis = np.column_stack([np.ones_like(grid), grid - start, np.cos(phase), np.sin(phase)])
     fit, *_ = np.linalg.lstsq(basis, samples, rcond=None)
@@ -396,17 +452,106 @@ def power_figures(columns, vdd, vdd1, before_ns):
             "ic1_ma": collector1 * 1e3, "ic2_ma": collector2 * 1e3}
 
 
+def settled_bias(columns):
+    final, overshoot, settle = settled(columns["scale"], columns["v(xlna.vbias)"], SETTLE_NS)
+    if settle > SETTLE_NS - 5.0:
+        raise BenchError(f"VBIAS is still moving at {settle:.1f} ns, so the tone starts too early")
+    return final, overshoot, settle
+
+
+def gain_db(amplitude):
+    return 20 * math.log10(amplitude / (TONE_VOLTS / 2))
+
+
 def bench_tone(amplifier):
     c = amplifier.conditions
     result = amplifier.trim()
     columns = amplifier.powerup(result.code, c.temp, c.vdd, c.vdd1, tone=True)
-    time, output, bias = columns["scale"], columns["v(rfout)"], columns["v(xlna.vbias)"]
-    final, overshoot, settle = settled(time, bias, SETTLE_NS)
-    if settle > SETTLE_NS - 5.0:
-        raise BenchError(f"VBIAS is still moving at {settle:.1f} ns, so the tone starts too early")
-    amplitude = tone_amplitude(time, output, F_TRIM, FIT_CYCLES)
-    report(code=result.code, gain_db=20 * math.log10(amplitude / (TONE_VOLTS / 2)),
+    final, overshoot, settle = settled_bias(columns)
+    amplitude = tone_amplitude(columns["scale"], columns["v(rfout)"], F_TRIM, FIT_CYCLES)
+    report(code=result.code, gain_db=gain_db(amplitude),
            vbias_v=final, vbias_overshoot_pct=overshoot, vbias_settle_ns=settle)
+
+
+def mode_settling(time, values, edge_ns, end_ns, frequency=F_TRIM):
+    """Settled tone amplitude before end_ns, and the time from edge_ns to within MODE_BAND_DB of it.
+
+    The envelope must stay in the band over at least SETTLED_SHARE of the
+    segment, so a segment too short for the mode change fails rather than
+    reading as settled.
+    """
+    edge, end = edge_ns * 1e-9, end_ns * 1e-9
+    period = 1.0 / frequency
+    if end - edge < 2 * FIT_CYCLES * period:
+        raise BenchError(f"the segment from {edge_ns} to {end_ns} ns is shorter than {2 * FIT_CYCLES} cycles")
+    final = tone_amplitude(time, values, frequency, FIT_CYCLES, end=end)
+    if not final > 0:
+        raise BenchError(f"no tone before {end_ns} ns")
+
+    ends = edge + period * np.arange(ENVELOPE_CYCLES, math.floor((end - edge) / period + 1e-6) + 1)
+    envelope = np.array([tone_amplitude(time, values, frequency, ENVELOPE_CYCLES, end=stop) for stop in ends])
+    error = 20 * np.log10(envelope / final)
+    outside = np.nonzero(~(np.abs(error) <= MODE_BAND_DB))[0]
+
+    # Each window stands for its centre, and the crossing is put half a hop after the last one outside.
+    if len(outside):
+        settle = ends[outside[-1]] - ENVELOPE_CYCLES * period / 2 + period / 2 - edge
+    else:
+        settle = 0.0
+    if settle > (1 - SETTLED_SHARE) * (end - edge):
+        raise BenchError(f"the tone is within {MODE_BAND_DB} dB only from {(edge + settle) * 1e9:.3f} ns, "
+                         f"too late in the segment that ends at {end_ns} ns")
+    return final, settle * 1e9
+
+
+def mode_segments(time, values, start_ns, lengths_ns):
+    """Settled amplitude of each segment, and the settling time after each edge between them."""
+    bounds = start_ns + np.cumsum((0.0,) + tuple(lengths_ns))
+    if time[-1] < bounds[-1] * 1e-9 - 1e-15:
+        raise BenchError(f"the record ends at {time[-1] * 1e9:.3f} ns, before {bounds[-1]:.3f} ns")
+    amplitudes, settles = [], []
+    for index in range(len(lengths_ns)):
+        final, settle = mode_settling(time, values, bounds[index], bounds[index + 1])
+        amplitudes.append(final)
+        if index:
+            settles.append(settle)
+    return amplitudes, settles
+
+
+def mode_figures(time, values, start_ns, lengths_ns):
+    """Tone gains in high, low and high gain again, and the settling after the two GL edges."""
+    if len(lengths_ns) != 3:
+        raise BenchError(f"the mode change needs three segments, not {len(lengths_ns)}")
+    amplitudes, settles = mode_segments(time, values, start_ns, lengths_ns)
+    before, during, after = (gain_db(amplitude) for amplitude in amplitudes)
+    return {"gain_high_db": before, "gain_low_db": during, "gain_high_again_db": after,
+            "settle_low_ns": settles[0], "settle_high_ns": settles[1], "settle_max_ns": max(settles)}
+
+
+def bench_mode(amplifier):
+    c = amplifier.conditions
+    result = amplifier.trim()
+    code = result.code
+    low = Amplifier(c, top=amplifier.top, gl=1)
+
+    # GL toggled during the tone
+    toggles = SETTLE_NS + np.cumsum(MODE_SEGMENTS_NS[:-1])
+    columns = amplifier.powerup(code, c.temp, c.vdd, c.vdd1, tone=True, tone_ns=sum(MODE_SEGMENTS_NS),
+                                toggles_ns=tuple(float(at) for at in toggles))
+    settled_bias(columns)
+    figures = mode_figures(columns["scale"], columns["v(rfout)"], SETTLE_NS, MODE_SEGMENTS_NS)
+    before = figures["gain_high_db"]
+
+    # Power-up in low gain
+    columns = low.powerup(code, c.temp, c.vdd, c.vdd1, tone=True)
+    settled_bias(columns)
+    powerup_low = gain_db(tone_amplitude(columns["scale"], columns["v(rfout)"], F_TRIM, FIT_CYCLES))
+
+    s21_high = amplifier.s21_db(code, c.temp, c.vdd, c.vdd1)
+    s21_low = low.s21_db(code, c.temp, c.vdd, c.vdd1)
+    report(code=code, **figures,
+           powerup_high_db=before, s21_high_db=s21_high, powerup_high_error_db=before - s21_high,
+           powerup_low_db=powerup_low, s21_low_db=s21_low, powerup_low_error_db=powerup_low - s21_low)
 
 
 def step_response(time, values, at_ns):
@@ -443,7 +588,7 @@ def bench_bias_step(amplifier):
 
 
 BENCHES = {"amp": bench_amp, "trim": bench_trim, "drift": bench_drift, "tone": bench_tone,
-           "bias_step": bench_bias_step}
+           "bias_step": bench_bias_step, "low": bench_low, "mode": bench_mode}
 
 
 def main(argv):
