@@ -25,8 +25,12 @@ rd2      dsrc2   d2      1k
 rd3      dsrc3   d3      1k
 rd4      dsrc4   d4      1k
 
+*----------------------------------------------------------------------- gain step off
+vgl      glsrc   0       0
+rgl      glsrc   gl      1k
+
 *----------------------------------------------------------------------- amplifier
-xlna     rfin    rfout   iref    d0 d1 d2 d3 d4  vdd1    vdd     0       lna
+xlna     rfin    rfout   iref    d0 d1 d2 d3 d4  gl      vdd1    vdd     0       lna
 
 *----------------------------------------------------------------------- ports, 40 fF pads
 cpadin   rfin    0       40f

@@ -83,7 +83,7 @@ C {lab_pin.sym} 160 430 0 0 {name=l43 sig_type=std_logic lab=step}
 C {lab_pin.sym} 160 490 0 0 {name=l44 sig_type=std_logic lab=sw}
 T {Switch, 48 um in twelve fingers, about 10 ohm on at 1.5 V.
 Its off drain adds about 20 fF to the leg, taken up in L_D1} 300 360 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 460 0 0 {name=MSTEP l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X ad=9.6p as=9.6p pd=55.2u ps=55.2u
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 460 0 0 {name=MSTEP l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X ad=9.12p as=10.32p pd=52.56u ps=61.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 360 430 0 1 {name=l45 sig_type=std_logic lab=sw}
 C {lab_pin.sym} 320 460 0 0 {name=l46 sig_type=std_logic lab=gl}

@@ -4,12 +4,14 @@ segura-ka core layout
 
 The core of segura-ka (lna_core) holds the four drawn leaves. Each leaf is
 drawn by one Magic Tcl script in layout/, and ``make layout`` writes their
-GDS into build/layout. The npn13G2 HBTs and the rppd resistors are the kit's
-KLayout PCells, written one to a GDS file by layout/pcell.py and read into
-Magic with ``gds readonly true``. The MOS devices and most cap_cmim are drawn
-by Magic's own device generators. The figures below come from ``signoff run``
-of each configuration in signoff/ on 2026-12-21, on the extracted layout,
-unless a section names another run.
+GDS into build/layout. The npn13G2 HBTs, the rppd resistors, the cap_cmim of
+both stages and stage two's switch are the kit's KLayout PCells, written one
+to a GDS file by layout/pcell.py and read into Magic with ``gds readonly
+true``. The MOS devices and cap_cmim of lna_bias and trim_dac are drawn by
+Magic's own device generators. The figures below come from ``signoff run``
+of each configuration in signoff/ on the extracted layout, on 2026-12-21 for
+lna_stage1, lna_bias and trim_dac and on 2026-12-22 for lna_stage2 and
+lna_core, unless a section names another run.
 
 1. Floorplan
 ============
@@ -20,12 +22,28 @@ it, joined on coll by a TopMetal2 strap 4 um long. lna_bias hangs 4 um under
 stage two's west end. It is mirrored, so that Q_REP lies about 43 um from
 both Q1 and the nearest Q2. trim_dac hangs 4 um under lna_bias with its
 output right under the mirror's input. The 4 um channels carry the DC
-straps (vbias, vdd, idac and vss). The core measures 182.3 um by 171.5 um.
+straps (vbias, vdd, idac, vss and gl). The core measures 184.3 um by
+171.5 um.
 
 .. image:: plots/lna_core_layout.png
    :width: 600
 
-The picture is written by ``make layout-plot`` (tools/plot_layout.py).
+The picture is written by ``make layout-plot`` (tools/plot_layout.py) from
+the drawn GDS. It names each leaf and carries a 20 um scale bar.
+
+Stage two keeps the first release's row of four Q2 units with Q3 on its east
+end, C_CASC and the VDD decoupling above them and C_C at the west end. The
+gain-step leg fills the space above C_C. C_STEP stands on C_C with the two
+top plates joined on TopMetal1, so that the leg starts at the interstage node
+itself. R_STEP (20 um wide) runs along C_STEP's east edge, joined to its
+bottom plate by a via stack over the whole head. MSTEP is turned with its
+drains facing R_STEP's other head, and its sources go to a tapped bar that
+rises to the C_CASC bottom plate. R_DRAIN runs north beside MSTEP from the
+drain node to the RDIV2 ground. The gates are joined on poly and reach the gl
+pin on the west edge through Metal3. At the east end, C_OUT hangs under the
+coll3 pin with its top plate joined to the coll3 run, and its bottom plate
+leaves south to the out pin. R_LOAD stands between the coll3 and vdd pins,
+where it is parallel to L_D2. Stage two measures 106.0 um by 64.0 um.
 
 The inductors are lumped models outside the core, so the core brings out a
 pin at each end of each inductor. The pins are listed in the table below,
@@ -53,13 +71,17 @@ in the core's coordinates (um).
    * - L_D2
      - coll3, vdd
      - east of stage two, TopMetal1 and TopMetal2
-     - (182.3, 17.8)
+     - (184.3, 17.8)
 
 RFIN (TopMetal1) is on the west edge beside L_IN's pins and RFOUT
-(TopMetal2) on the east edge beside L_D2's. IREF and D4..D0 are on the south
-edge of trim_dac (Metal2), vbias is a labelled pin of the core on the vbias
-strap (Metal4), and vss is labelled at L_S1's return and on stage two's
-south rail.
+(TopMetal2) on the east edge, 10.5 um south of the coll3 pin. IREF and
+D4..D0 are on the south edge of trim_dac (Metal2), vbias is a labelled pin
+of the core on the vbias strap (Metal4), and vss is labelled at L_S1's
+return and on stage two's south rail. GL is on the core's south edge (Metal3), 3.8 um west of
+trim_dac. Its route, 0.6 um of Metal3, runs north in the channel west of
+trim_dac and lna_bias and up the column between the stages to stage two's
+gl pin, about 142 um in all. GL is a static input, so the route carries no
+current, and its 19 fF of wiring on the driver's 1 kohm is of no account.
 
 2. Cells
 ========
@@ -84,10 +106,11 @@ below gives the outcome. Area is reported only.
      - S11 over 25 to 29 GHz with its inductors and route estimates,
        -10.8 dB at fast (at most -7 dB)
    * - lna_stage2
-     - 104.0 x 64.0
-     - 6656
-     - 14 devices, 6 ports
-     - S21 at 27 GHz, 16.7 dB at slow (at least 14 dB)
+     - 106.0 x 64.0
+     - 6784
+     - 17 devices, 7 ports
+     - S21 at 27 GHz with L_D2 of 410 pH, 9.0 dB at slow (at least 14 dB,
+       missed)
    * - lna_bias
      - 58.0 x 63.3
      - 3673
@@ -99,10 +122,15 @@ below gives the outcome. Area is reported only.
      - 47 devices, 8 ports
      - least step over 30 mismatch samples, 0.86 LSB at slow (at least 0)
    * - lna_core
-     - 182.3 x 171.5
-     - 31264
-     - 90 devices, 17 ports
-     - S21 at 27 GHz at code 16, 25.4 dB at slow (at least 18 dB)
+     - 184.3 x 171.5
+     - 31607
+     - 93 devices, 18 ports
+     - S21 at 27 GHz at code 16, 18.4 dB at slow (at least 18 dB)
+
+Stage two's row misses its limit by design. R_LOAD lowers the stage's gain
+by about 8.7 dB (Architecture, section 10.1), and the stage alone gives
+9.6 dB at typical, 9.0 dB at slow and 9.9 dB at fast. The row and its limit
+are kept as they stand.
 
 signoff/lna.toml gives every leaf and lna_core a layout key. The amplifier
 benches (amp, trim, drift, tone, bias_step) include the top level
@@ -146,9 +174,11 @@ tools/gen_routes.py, which holds the drawn geometry.
 .. include:: routes.rst
 
 The interstage route is about 0.6 ohm of reactance at 27 GHz against a
-stage-two input of about 7.6 - j28 ohm. The collector risers of Q1 and Q3
-add about 1 and 3 ohm in series with a collector, which is small against
-the tanks they drive.
+stage-two input of about 7.6 - j28 ohm. The step route, from the C_C top
+plate through C_STEP to R_STEP's head, adds about 0.3 ohm of reactance and
+0.1 ohm to the 27 ohm leg. The collector risers of Q1 and Q3 add about 1
+and 3 ohm in series with a collector, which is small against the tanks they
+drive.
 
 The capacitance of the RF nets comes from the extraction. The table below
 gives it from build/extracted after ``signoff extract`` of each leaf, in fF.
@@ -177,21 +207,21 @@ gives it from build/extracted after ``signoff extract`` of each leaf, in fF.
      - 5.6
      - rfin 1.7
    * - in (stage two)
-     - 6.1
-     - 13.1
-     - base2 3.5
+     - 5.3
+     - 11.2
+     - base2 2.4
    * - mid
      - 13.3
      - 18.8
      - casc 2.7
    * - coll3
-     - 4.6
-     - 8.7
+     - 7.2
+     - 12.6
      - mid 2.2
    * - out
-     - 2.2
-     - 3.3
-     - coll3 1.0
+     - 3.0
+     - 4.8
+     - coll3 1.8
 
 5. Current density
 ==================
@@ -204,8 +234,9 @@ The collector strips of the npn13G2 PCells (Metal1, 0.44 um) are widened
 outward into buses and tapped along their length, so no device's current
 travels along its own strip to one tap. The layout scripts of lna_stage1 and
 lna_stage2 end with a table of every path, its width or cut count and its
-limit. The process table is given for 105 C, and nothing here checks
-current density by machine.
+limit. R_LOAD carries only the DC drop of L_D2 (about 0.1 mA) and the
+gain-step leg carries none. The process table is given for 105 C, and
+nothing here checks current density by machine.
 
 6. Records outside CI
 =====================

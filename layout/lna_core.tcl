@@ -16,13 +16,14 @@ set s1_size        {74.3 43.0}
 set s1_coll_east   {14.765 17.765}
 set s1_vbias       {72.3 74.3}
 set s1_vss_east    {0.3 5.5}
-set s2_size        {104.0 64.0}
+set s2_size        {106.0 64.0}
 set s2_in          {27.0 31.0}
 set s2_vdd_south   {31.0 34.0}
 set s2_vbias_south {35.5 37.5}
-set s2_out         {14.92 17.92}
+set s2_out         {7.5 11.0}
 set s2_coll3       {21.53 24.53}
 set s2_vdd_east    {35.0 39.0}
+set s2_gl_west     {32.95 33.35}
 set bias_size      {58.0 63.3}
 set bias_vdd       {35.2 37.2}
 set bias_vbias     {43.0 45.0}
@@ -133,6 +134,13 @@ set x1 [bias_x [lindex $bias_idac 0]]
 rect metal4 $x0 [expr {$dac_t - 1.0}] $x1 $bias_y
 stack [expr {$x0 + 0.2}] [expr {$dac_t - 0.9}] [expr {$x1 - 0.2}] [expr {$dac_t - 0.1}] 3 4
 
+# gl: from the core's south edge, west of the DAC and the bias, up the
+# column to stage two's west pin
+set gl_x   [expr {$s2_x - 1.4}]
+set gl_top [expr {$s2_y + [lindex $s2_gl_west 1]}]
+rect metal3 $gl_x $dac_y [expr {$gl_x + 0.6}] $gl_top
+rect metal3 $gl_x [expr {$s2_y + [lindex $s2_gl_west 0]}] [expr {$s2_x + 0.6}] $gl_top
+
 # ----------------------------------------------------------------------------
 # Pins
 # ----------------------------------------------------------------------------
@@ -154,6 +162,7 @@ foreach {name layer pair} [list rfout metal7 $s2_out coll3 metal6 $s2_coll3 vdd 
 }
 
 pin vbias  metal4 $column $low0 [expr {$column + 1.6}] $low1
+pin gl     metal3 $gl_x $dac_y [expr {$gl_x + 0.6}] [expr {$dac_y + 0.6}]
 
 foreach {name x0} $dac_pins {
     pin $name metal2 [expr {$dac_x + $x0}] $dac_y [expr {$dac_x + $x0 + 1.0}] [expr {$dac_y + 0.6}]

@@ -1,10 +1,10 @@
 # ----------------------------------------------------------------------------
-# lna_stage2.tcl  Cascode stage, Q2 and Q3 with C_C and C_OUT
+# lna_stage2.tcl  Cascode stage with R_LOAD and the gain-step leg
 # ----------------------------------------------------------------------------
 
 # ---------------------------------------------------------------- floorplan
 
-set width   104.0
+set width   106.0
 set height  64.0
 
 # Q2 is a row of four Nx=5 that share their tap ring, and Q3 stands on the
@@ -25,13 +25,16 @@ set collx1  [expr {$q3x + 17.575}]
 
 pcell lna_stage2_q2     npn13G2 Nx=5
 pcell lna_stage2_q3     npn13G2 Nx=10
-pcell lna_stage2_rdamp  rppd w=6u l=1u b=0
+pcell lna_stage2_rload  rppd w=2u l=1.5u b=0
+pcell lna_stage2_rstep  rppd w=20u l=0.95u b=0
+pcell lna_stage2_rdrain rppd w=0.5u l=29u b=0
 pcell lna_stage2_rfeed  rppd w=0.5u l=3.62u b=0
 pcell lna_stage2_rdiv2  rppd w=0.5u l=38.65u b=0
-pcell lna_stage2_cdamp  cmim w=5u l=5u
 pcell lna_stage2_cc     cmim w=27.3u l=27.3u
 pcell lna_stage2_ccasc  cmim w=36.5u l=36.5u
-pcell lna_stage2_cout   cmim w=4.53u l=4.53u
+pcell lna_stage2_cout   cmim w=7.5u l=7.5u
+pcell lna_stage2_cstep  cmim w=17u l=17u
+pcell lna_stage2_mstep  nmos w=48u l=0.13u ng=12
 pcell lna_stage2_cdec   cmim w=30u l=30u
 
 # RDIV1 is drawn 1.675 um long because 1.674 um puts its heads off the
@@ -165,12 +168,25 @@ rect metal6 96.5 [expr {$q3y + 0.32}] $width [expr {$q3y + 3.32}]
 
 # ---------------------------------------------------------------- output capacitor
 
-place_origin lna_stage2_cout c_out [expr {$q3x + 21.1}] [expr {$q3y - 1.025}]
-rect metal5 96.5 15.0 101.0 19.6
-rect via5   96.8 15.3 100.7 17.6
-rect metal6 96.4 14.92 $width 17.92
-rect metal7 101.0 14.92 $width 17.92
-rect via6   101.3 14.92 $width 17.92
+# The top plate joins the coll3 run at the pin, and the bottom plate leaves
+# south to the out pin, 1.64 um clear of the top plate on TopMetal1.
+place_origin lna_stage2_cout c_out 97.8 13.3
+rect metal6 97.77 20.5 105.33 21.6
+rect metal5 98.0 7.5 105.9 13.0
+rect via5   98.32 7.82 105.58 10.68
+rect metal6 98.0 7.5 $width 11.0
+rect metal7 102.0 7.5 $width 11.0
+rect via6   102.3 7.5 $width 11.0
+
+# ---------------------------------------------------------------- load resistor
+
+# R_LOAD stands between the coll3 and vdd pins, parallel to L_D2 outside.
+# The two TopMetal1 stacks keep 1.68 um apart.
+place_origin lna_stage2_rload r_load 103.0 28.0
+rect via1   103.07 27.62 104.93 27.82
+stack 103.0 24.0 105.0 27.92 2 6
+rect via1   103.07 29.68 104.93 29.88
+stack 103.0 29.6 105.0 35.5 2 6
 
 # ---------------------------------------------------------------- cascode bias
 
@@ -214,25 +230,61 @@ rect via6   101.6 35.0 $width 39.0
 
 place_origin lna_stage2_cc c_c 2.4 5.0
 
-# ---------------------------------------------------------------- damper
+# ---------------------------------------------------------------- gain-step leg
 
-place_origin lna_stage2_rdamp r_damp 2.0 34.7
-place_origin lna_stage2_cdamp c_damp 2.0 39.1
+# C_STEP stands on C_C with their top plates joined, and R_STEP runs along
+# C_STEP's east edge, so that the leg's hot end is as wide as the
+# capacitor. MSTEP is turned so that its drains face R_STEP, and its
+# strips run east from y = switchy in steps of 0.51 um, sources even.
+set switchy 45.8
+place_origin lna_stage2_cstep c_step 2.4 34.1
+place_origin lna_stage2_rstep r_step 20.73 53.0 90
+place_origin lna_stage2_mstep m_step 23.0 $switchy 90
+place_origin lna_stage2_rdrain r_drain 30.1 34.3
 
-# in side of RDAMP, joined to the C_C top plate
-rect via1   2.07 34.32 7.93 34.52
-stack 2.02 33.2 7.98 34.6 2 6
-rect metal6 0.0 26.0 8.3 34.92
+# in, C_C top plate to the pin and to C_STEP
+rect metal6 0.0 26.0 8.3 32.0
 rect via6   0.0 27.0 2.3 31.0
+rect metal6 2.82 31.0 19.09 35.0
 
-# damp side of RDAMP, up to the CDAMP top plate
-rect via1   2.07 35.88 7.93 36.08
-stack 2.02 35.8 7.98 38.2 2 5
-rect via5   2.02 36.9 7.98 38.2
-rect metal6 1.7 36.58 8.3 41.5
+# step, C_STEP bottom plate onto R_STEP's west head
+rect via1   20.35 33.6 20.55 52.9
+stack 19.6 33.6 20.65 52.9 2 5
 
-# CDAMP bottom plate to the west ground strip
-stack 0.2 40.0 1.6 44.7 1 5
+# sw, R_STEP's east head to the drains and down to R_DRAIN
+rect metal1 21.81 33.02 22.75 52.98
+rect via1   21.86 33.6 22.7 52.9
+rect metal2 21.76 33.6 22.75 52.9
+for {set strip 1} {$strip < 12} {incr strip 2} {
+    set y [expr {$switchy - 0.07 - 0.51 * $strip}]
+    rect metal1 22.7 [expr {$y - 0.16}] 23.1 $y
+}
+rect metal2 21.76 33.6 30.75 34.4
+rect via1   30.17 33.92 30.53 34.12
+
+# vss, sources to a tapped bar and up to the C_CASC bottom plate
+for {set strip 0} {$strip <= 12} {incr strip 2} {
+    set y [expr {$switchy - 0.07 - 0.51 * $strip}]
+    rect metal1 26.9 [expr {$y - 0.16}] 27.75 $y
+}
+rect metal1 27.65 38.2 29.8 46.4
+tap 27.75 38.4 28.45 46.2 ""
+stack 28.6 38.2 29.8 46.4 1 5
+rect metal5 28.6 38.2 31.3 46.4
+
+# vss end of R_DRAIN onto the RDIV2 stack
+rect via1   30.17 63.48 30.53 63.68
+rect metal2 30.0 60.3 31.3 63.8
+
+# gl, the gates joined on poly east of the device and brought to the pin
+rect poly   27.15 38.53 27.45 45.46
+rect pc     27.22 38.6 27.38 38.76
+rect metal1 26.95 38.4 27.45 38.85
+rect via1   27.1 38.525 27.3 38.725
+rect metal2 26.95 38.4 27.45 38.85
+rect via2   27.1 38.525 27.3 38.725
+rect metal3 26.95 32.95 27.45 38.85
+rect metal3 0.0 32.95 27.45 33.35
 
 # ---------------------------------------------------------------- feed resistor
 
@@ -248,7 +300,7 @@ rect metal3 35.5 0.0 37.5 4.1
 # ---------------------------------------------------------------- ground
 
 rect metal1 0.0 0.0 $width 2.0
-rect metal1 0.0 0.0 1.2 46.0
+rect metal1 0.0 0.0 1.2 20.0
 foreach center $columns {
     rect metal1 [expr {$center - 1.0}] 0.0 [expr {$center + 1.0}] [expr {$q2y - 3.0}]
 }
@@ -268,8 +320,9 @@ rect metal5 41.1 [expr {$q2y + 3.6}] 43.1 20.0
 
 pin in     metal7 0.0   27.0  4.0    31.0
 pin coll3  metal6 101.6 [expr {$q3y + 0.32}] $width [expr {$q3y + 3.32}]
-pin out    metal7 101.0 14.92 $width 17.92
+pin out    metal7 102.0 7.5   $width 11.0
 pin vbias  metal3 35.5  0.0   37.5   1.5
+pin gl     metal3 0.0   32.95 0.6    33.35
 pin vdd    metal7 101.0 35.0  $width 39.0
 pin vdd    metal7 31.0  0.0   34.0   3.0
 pin vss    metal1 0.0   10.0  1.2    20.0
@@ -284,7 +337,8 @@ pin vss    metal1 50.0  0.0   60.0   2.0
 # listed at its share. The bar contacts of the kit's npn13G2 (1.65 um by
 # 0.16 um) are rated by area as ten square contacts. The finger and bar
 # currents of mid come from a resistor model of the emitter strip, the
-# fingers and the bar.
+# fingers and the bar. R_LOAD carries only the DC drop of L_D2, and the
+# gain-step leg none, as C_STEP blocks it.
 #
 # Path                              Layer       Width or cuts  Design mA   Limit mA
 # Q3 collector contacts             Cont        10 bars        0.50 each   3.0 each
@@ -320,3 +374,4 @@ pin vss    metal1 50.0  0.0   60.0   2.0
 #                                   Metal2      3.0 um         2.8 of 5.0  6.0
 # rail and west strip, Metal1 to 2  Via1        947            2.8         378
 # divider and base currents         Via1        1 cut          under 0.1   0.4
+# R_LOAD heads, each                Via1        5 cuts         0.10        2.0
