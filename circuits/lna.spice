@@ -15,10 +15,10 @@ xcore  rfin_core rfout_core feed_core base_core emit_core coll_core coll3_core v
 .include "routes.spice"
 
 * ---------------------------------------------------------------- inductors, Q = 15
-xlin   feed  base   ind_q15 l=400p
-xls1   emit  ls1    ind_q15 l=90p
-xld1   coll  ld1    ind_q15 l=150p
-xld2   coll3 ld2    ind_q15 l=410p
+xlin   feed  base   ind_q15 l=420p
+xls1   emit  ls1    ind_q15 l=78p
+xld1   coll  ld1    ind_q15 l=138p
+xld2   coll3 ld2    ind_q15 l=395p
 
 * ---------------------------------------------------------------- collector current senses
 * The benches read the collector currents here, outside the core, since

@@ -72,13 +72,13 @@ the spiral's DC drop} 920 140 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 960 230 0 0 {name=RLOAD w=2e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 200 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 960 260 0 0 {name=l40 sig_type=std_logic lab=coll3}
-T {Gain step leg, about 27 ohm at the interstage node when GL is high.
-C_STEP, 0.44 pF, keeps DC off the leg. R_STEP, 15.6 ohm, sets most of the
+T {Gain step leg, about 25 ohm at the interstage node when GL is high.
+C_STEP, 0.44 pF, keeps DC off the leg. R_STEP, 13.9 ohm, sets most of the
 step, so the switch's drift with temperature moves it less} -40 360 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 460 0 0 {name=CSTEP model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 430 0 0 {name=l41 sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 490 0 0 {name=l42 sig_type=std_logic lab=step}
-C {sg13g2_pr/rppd.sym} 160 460 0 0 {name=RSTEP w=20e-6 l=0.95e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 160 460 0 0 {name=RSTEP w=20e-6 l=0.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 430 0 0 {name=l43 sig_type=std_logic lab=step}
 C {lab_pin.sym} 160 490 0 0 {name=l44 sig_type=std_logic lab=sw}
 T {Switch, 48 um in twelve fingers, about 10 ohm on at 1.5 V.

@@ -26,7 +26,7 @@ set collx1  [expr {$q3x + 17.575}]
 pcell lna_stage2_q2     npn13G2 Nx=5
 pcell lna_stage2_q3     npn13G2 Nx=10
 pcell lna_stage2_rload  rppd w=2u l=1.5u b=0
-pcell lna_stage2_rstep  rppd w=20u l=0.95u b=0
+pcell lna_stage2_rstep  rppd w=20u l=0.8u b=0
 pcell lna_stage2_rdrain rppd w=0.5u l=29u b=0
 pcell lna_stage2_rfeed  rppd w=0.5u l=3.62u b=0
 pcell lna_stage2_rdiv2  rppd w=0.5u l=38.65u b=0

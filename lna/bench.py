@@ -18,7 +18,7 @@ TOP_LEVEL = ROOT / "circuits" / "lna.spice"
 
 # S21 at 27 GHz, typical corner, 27 C, nominal supplies, code 16. The trim
 # bench prints it as s21_code16_db; renew it whenever the circuit changes.
-G_NOM_DB       = 27.237
+G_NOM_DB       = 20.624
 
 F_TRIM         = 27e9
 F_BAND         = (25e9, 29e9)
