@@ -199,3 +199,89 @@ extracted core, unless the row names a record.
        as signoff/lna.toml.
      - ``make crossings`` (records/crossings.toml), table in
        doc/records/crossings.csv.
+
+4. Review of the second release
+===============================
+
+The plan of the second release (segura-ka architecture, section 10) was
+reviewed by reading and hand calculation before any issue of it was built.
+Five cases were found on the first reading (N1 to N5) and four on a second
+reading of the gain step (N6 to N9). The table below gives each case with
+the run or test that now covers it. Figures marked extracted come from
+``make test`` on the drawn core of the second release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - With the step behind Q2, neither compression target can be met,
+       since Q2 carries the same signal current in both modes.
+     - high
+     - The step is a switched shunt leg at the interstage node, ahead of
+       Q2, so that low gain raises the compression until stage one
+       compresses.
+     - ``make p1db`` in both modes (doc/records/p1db.csv) and ``make
+       iip3`` (doc/records/iip3.csv).
+   * - N2
+     - One tracking slope in codes per kelvin cannot hold the drift at
+       every corner.
+     - high
+     - The slope is to be a table against the trim code, applied in
+       20 log10(5 + code). It belongs to the temperature-tracking code,
+       which is not built yet.
+     - Not yet covered, listed in signoff/pending (tracking_code).
+   * - N3
+     - R_LOAD's gain in coupling margin holds only in the band, so a
+       threshold cannot be assumed.
+     - high
+     - The coupling record runs on the new stage two in both modes, and
+       each threshold is measured at both signs.
+     - ``make coupling`` (records/coupling.toml), with its row
+       threshold_min_abs, table in doc/records/coupling.csv.
+   * - N4
+     - S22 of -10 dB fails over most of the first plan's range of R_P.
+     - medium
+     - R_P is held at 190 ohm (R_LOAD of 229 ohm across L_D2's own
+       1.1 kohm), with C_OUT of 86 fF and L_D2 of 410 pH.
+     - output_match, output_match_corners, low_output_match and
+       low_output_match_corners, and gain_band at every corner
+       (signoff/lna.toml).
+   * - N5
+     - An active-high GL needed an inverter for switches in the cascode's
+       base.
+     - low
+     - The NMOS switch sits at the leg's cold end with its source at VSS,
+       so GL drives its gate directly.
+     - low and mode benches (signoff/lna.toml).
+   * - N6
+     - The switch, not the resistor, set the step, and its drift spread
+       the step over corners.
+     - high
+     - The leg is R_STEP of 15.6 ohm and a 48 um switch of about 10 ohm,
+       and L_D1 is tuned with the off leg in place.
+     - gain_step at every corner and temperature, and the high-gain rows
+       with the off leg drawn.
+   * - N7
+     - S11 moved further than budgeted with the mode.
+     - medium
+     - L_IN and L_D1 centre the input match between the two modes.
+     - input_match and low_input_match at every corner and temperature.
+   * - N8
+     - The low-gain noise figure left out the leg's own noise.
+     - medium
+     - The leg's noise is in the budget. The interstage damper is removed,
+       because with it the low-gain noise figure reached 5.8 dB at the slow
+       corner at 125 C (design notes, note 21).
+     - low_noise_figure at every corner and temperature.
+   * - N9
+     - The switch's drain floated in high gain after power-up.
+     - low
+     - R_DRAIN of 15 kohm ties the drain to VSS.
+     - mode bench: tone gain after power-up in both modes against S21 at
+       the trimmed code (powerup_high_error_db, powerup_low_error_db).
