@@ -22,7 +22,7 @@ export PDK_ROOT PDK KLAYOUT_PYTHON
 
 .DELETE_ON_ERROR:
 
-.PHONY: all venv netlists layout layout-plot test pytest signoff amp feed-sweep coupling crossings population curves p1db datasheet clean
+.PHONY: all venv netlists layout layout-plot test pytest signoff amp feed-sweep coupling crossings population curves p1db iip3 datasheet clean
 
 all: venv netlists layout amp
 
@@ -88,8 +88,10 @@ feed-sweep: venv netlists
 RECORD = signoff run records/$(1).toml; status=$$?; \
 	$(VPY) tools/record.py $(1) doc/records/$(1).csv && exit $$status
 
+# The four corners of the coupling record run two at a time.
 coupling: venv netlists layout
-	$(call RECORD,coupling)
+	signoff run -j 2 records/coupling.toml; status=$$?; \
+	$(VPY) tools/record.py coupling doc/records/coupling.csv && exit $$status
 
 crossings: venv netlists layout
 	$(call RECORD,crossings)
@@ -103,8 +105,12 @@ CURVES = signoff run -j 2 records/$(1).toml; status=$$?; \
 curves: venv netlists layout
 	$(call CURVES,curves)
 
+# Both gain modes, one bench each
 p1db: venv netlists layout
 	$(call CURVES,compression)
+
+iip3: venv netlists layout
+	$(call CURVES,iip3)
 
 # The population's histograms are drawn before make returns the verdict.
 population: venv netlists layout

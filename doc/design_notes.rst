@@ -346,3 +346,78 @@ VBIAS near AC ground, and the feed resistors of about 1.9 kohm attenuate
 what is left. That slip was therefore not used as the model's fault. A
 stage-one collector returned to the 1.5 V rail in the top level is used
 instead, and it moves the model's error to 0.63 dB at the fast corner.
+
+21. The interstage damper cost the low-gain noise figure
+========================================================
+
+The second release first kept the interstage damper (55 ohm with 37.5 fF)
+beside the new gain-step leg. In a copy of the top level on the first
+release's extracted core, with the leg and R_LOAD added as kit devices, the
+low-gain noise figure reached 5.79 dB at the slow corner at 125 C, where the
+step had shrunk to 5.0 dB. In low gain the signal at the interstage node is
+smaller by the step, so Q2's own noise and the damper's and the leg's
+thermal noise outweigh the source's. A smaller step lowers the noise figure
+but falls below the 5 dB of the step row at the same corner, so no leg
+alone could meet both rows. The damper was removed. The interstage node is
+then less loaded, the leg needs less conductance for the same step, and
+Q2's noise is divided by more gain. With R_LOAD in place stage two feeds
+back little, and the least K of the extracted core stays above 14 in high
+gain without the damper. ``make test`` on the extracted core reads 5.32 dB
+at the slow corner at 125 C against the low-gain row of 5.5 dB.
+
+22. The gain step spreads over the corners
+==========================================
+
+The plan budgets the step at 6 to 8 dB with a spread of +-1 dB about its
+typical value. ``make test`` on the extracted core reads 6.76 dB at
+typical and 5.22 to 7.99 dB over the corners and temperatures, so the
+spread is -1.5 and +1.2 dB. In a copy of the top level with an ideal 27 ohm
+leg and no switch the step still ran from 6.7 dB at the slow corner to
+8.2 dB at the fast one, so most of the spread comes from the interstage
+impedance of the stages, which the trim code moves too, and not from the
+switch. The switch adds about 0.6 dB of fall from -40 to 125 C. A wider
+switch narrowed the spread by only 0.3 dB and cost 0.6 dB of low-gain noise
+figure at the slow corner at 125 C, so the 48 um switch is kept. The step
+row (5 to 9 dB at every corner and temperature) is met, and the datasheet
+gives the spread.
+
+23. The input match is centred by the off-core spirals
+======================================================
+
+In low gain the leg lowers stage one's voltage gain, so the Miller
+capacitance at Q1's base falls and S11 moves. On the extracted core with
+the first release's spirals (L_IN 330 pH, L_D1 165 pH, L_S1 90 pH), S11
+read about -15 dB in high gain and -8 dB in low gain at typical, and the
+step fell to 4.85 dB at the slow corner at 125 C. L_D1 was lowered to
+138 pH, which raises the step and moves the high-gain match, L_IN was
+raised to 420 pH to centre S11 between the modes, and L_S1 was lowered to
+78 pH, which takes 0.13 dB off the low-gain noise figure at the slow corner
+at 125 C. R_STEP was shortened from 15.6 ohm to 13.9 ohm to hold the step
+above 5 dB there. L_D2 of 395 pH centres S22 in the band. ``make test``
+reads a greatest S11 of -8.1 dB in high gain and -10.3 dB in low gain, both
+at the fast corner at -40 C.
+
+24. Stage two alone no longer meets its own gain row
+====================================================
+
+Stage two's own configuration holds the stage's S21 between 50 ohm ports
+at 14 dB, a row set for the first release's 1.4 kohm tank. R_LOAD sets
+190 ohm at coll3, which lowers the stage's gain by about 8.7 dB by design,
+and ``signoff run signoff/lna_stage2.toml`` reads 9.0 to 9.9 dB over the
+corners. The row is kept as it was and listed in signoff/pending, and the
+amplifier's own rows on the extracted core hold the gain of the whole
+amplifier.
+
+25. Stage one on the 1.5 V rail no longer moves the model enough
+================================================================
+
+The circuit fault stage_one_on_vdd, which returns stage one's collector
+sense to the 1.5 V rail, moved the model's error to 0.63 dB at the fast
+corner on the first release. On the second release it moves it to 0.46 dB,
+under the 0.5 dB row, because stage one has no damper and a smaller L_D1
+and its gain changes less with Q1's collector voltage. The fault stays in
+as a listed miss. The same slip on stage two (L_D2 returned to the 1.2 V
+rail) moved the error by only 0.06 dB, because the cascode holds Q2's
+collector. The fault gl_on_d4, the core's gl pin wired to the d4 net in the
+top level, moves the model's error to 6.8 dB at typical and is caught by
+the model's row.

@@ -109,8 +109,8 @@ def dc_paths(elements):
 # Block run
 # ----------------------------------------------------------------------------
 
-def block_deck(conditions, code, temp, vdd, vdd1, elements, raw_name, start, stop, points):
-    """Both stages at one corner, code and temperature, each RF pin a port.
+def block_deck(conditions, code, temp, vdd, vdd1, elements, raw_name, start, stop, points, gl=0):
+    """Both stages at one corner, code, temperature and gain mode, each RF pin a port.
 
     The two stages share one run and one bias chain, so that VBIAS carries
     both base currents as in the amplifier. Every RF pin is reached at DC
@@ -119,15 +119,15 @@ def block_deck(conditions, code, temp, vdd, vdd1, elements, raw_name, start, sto
     """
     paths = dc_paths(elements)
     pins = [f"s1_{name}" for name in STAGE_ONE] + [f"s2_{name}" for name in STAGE_TWO]
-    lines = [f"* segura-ka stage blocks at code {code}",
+    lines = [f"* segura-ka stage blocks at code {code}, GL {gl}",
              f'.include "{conditions.header}"',
              f'.include "{conditions.netlist}"',
              f".temp {temp}",
-             *bench.supplies(vdd, vdd1), *bench.reference(), *bench.drivers(code, vdd),
+             *bench.supplies(vdd, vdd1), *bench.reference(), *bench.drivers(code, vdd, gl=gl),
              "xdac    iref idac d0 d1 d2 d3 d4 0 trim_dac",
              "xbias   idac vbias vdd 0 lna_bias",
              "xs1     s1_rfin s1_feed s1_base s1_emit s1_coll vbias vdd1 0 lna_stage1",
-             "xs2     s2_in s2_coll3 s2_out vbias 0 vdd 0 lna_stage2",
+             "xs2     s2_in s2_coll3 s2_out vbias gl vdd 0 lna_stage2",
              f"lchoke1 s1_rfin  0        {CHOKE_HENRIES}",
              f"lchoke2 s1_feed  dc_feed  {CHOKE_HENRIES}",
              f"lchoke3 s1_base  dc_base  {CHOKE_HENRIES}",
@@ -170,7 +170,8 @@ class Block:
     noise:   np.ndarray
 
 
-def run_blocks(conditions, code, temp, vdd, vdd1, elements, name, start=None, stop=None, points=BAND_POINTS):
+def run_blocks(conditions, code, temp, vdd, vdd1, elements, name, start=None, stop=None, points=BAND_POINTS,
+               gl=0):
     """The stage-one 5-port and stage-two 3-port, each with its noise waves.
 
     Also the greatest magnitude of the S parameters that the cut drops, under
@@ -179,7 +180,7 @@ def run_blocks(conditions, code, temp, vdd, vdd1, elements, name, start=None, st
     start = bench.F_BAND[0] if start is None else start
     stop = bench.F_BAND[1] if stop is None else stop
     raw = f"{name}.raw"
-    text = block_deck(conditions, code, temp, vdd, vdd1, elements, raw, start, stop, points)
+    text = block_deck(conditions, code, temp, vdd, vdd1, elements, raw, start, stop, points, gl)
     result = spice.run(text, conditions.folder, name)
     if result.transient_op:
         raise ModelError(f"{result.log_path}: the operating point needed ngspice's transient fallback")
@@ -312,7 +313,7 @@ def noise_figure_db(network):
 
 def transistor_band(amplifier, code, temp, vdd, vdd1, points=BAND_POINTS):
     """S parameters of the whole amplifier over the band, as the model's grid."""
-    name = f"band_{code}.s2p"
+    name = f"band_{code}_gl{amplifier.gl}.s2p"
     body = amplifier.static(code, temp, vdd, vdd1) + bench.ports("sp")
     control = [f"sp lin {points} {bench.F_BAND[0]} {bench.F_BAND[1]}", "let Rbase = 50", f"wrs2p {name}"]
     text = bench.deck(amplifier.conditions, f"band at code {code}", body, temp, vdd, vdd1, control,
@@ -349,10 +350,17 @@ def bench_model(conditions):
         raise ModelError("the model and the amplifier were run on different frequencies")
     transistor_nf = amplifier.noise_figure(MODEL_CODE, c.temp, c.vdd, c.vdd1)
 
+    # Low gain, GL at VDD in the blocks and in the amplifier
+    low_blocks = run_blocks(c, MODEL_CODE, c.temp, c.vdd, c.vdd1, elements, "blocks_low", gl=1)
+    low_model = cascade(low_blocks["stage_one"], low_blocks["stage_two"], elements, kelvin)
+    low_transistors = transistor_band(bench.Amplifier(c, gl=1), MODEL_CODE, c.temp, c.vdd, c.vdd1)
+
     print("note: figures named model come from the cascade of the stage blocks, those named transistor "
           "from the whole amplifier, and the errors compare the two")
     s21_model = float(at_frequency(model_s21, model.f, F_MODEL))
     s21_transistor = float(at_frequency(transistor_s21, transistors.f, F_MODEL))
+    s21_model_low = float(at_frequency(rf.s_db(low_model, 2, 1), low_model.f, F_MODEL))
+    s21_transistor_low = float(at_frequency(rf.s_db(low_transistors, 2, 1), low_transistors.f, F_MODEL))
     bench.report(code=MODEL_CODE,
                  s21_model_db=s21_model,
                  s21_transistor_db=s21_transistor,
@@ -364,7 +372,12 @@ def bench_model(conditions):
                  nf_model_db=float(at_frequency(model_nf, model.f, F_MODEL)),
                  nf_transistor_db=transistor_nf,
                  s11_max_model_db=float(rf.s_db(model, 1, 1).max()),
-                 s11_max_transistor_db=float(rf.s_db(transistors, 1, 1).max()))
+                 s11_max_transistor_db=float(rf.s_db(transistors, 1, 1).max()),
+                 s21_model_low_db=s21_model_low,
+                 s21_transistor_low_db=s21_transistor_low,
+                 s21_error_low_db=abs(s21_model_low - s21_transistor_low),
+                 step_model_db=s21_model - s21_model_low,
+                 step_transistor_db=s21_transistor - s21_transistor_low)
 
 
 def main(argv):

@@ -84,10 +84,14 @@ def test_missing_raw_file_raises(tmp_path):
 
 def test_spirals_and_routes_come_from_the_top_level():
     elements = model.off_core_elements()
+    pico_henries = {match.group(1): float(match.group(2)) for match in
+                   re.finditer(r"^x(\w+)\s+\S+\s+\S+\s+ind_q15\s+l=([\d.]+)p\s*$", bench.TOP_LEVEL.read_text(),
+                               re.MULTILINE)}
 
-    assert elements["lin"].henries == pytest.approx(330e-12)
-    assert elements["ld2"].henries == pytest.approx(555e-12)
-    assert elements["ld2"].ohms == pytest.approx(2 * math.pi * 27e9 * 555e-12 / 15)
+    assert set(pico_henries) == {"lin", "ls1", "ld1", "ld2"}
+    for name, value in pico_henries.items():
+        assert elements[name].henries == pytest.approx(value * 1e-12)
+        assert elements[name].ohms == pytest.approx(2 * math.pi * 27e9 * value * 1e-12 / 15)
     assert elements["route_base"].henries == pytest.approx(40.30e-12)
     assert elements["route_base"].ohms == pytest.approx(1.055)
 
@@ -118,6 +122,34 @@ def test_missing_route_raises(tmp_path):
                                 if not line.startswith("rroute_emit")))
     with pytest.raises(model.ModelError):
         model.off_core_elements(routes=routes)
+
+
+# ----------------------------------------------------------------------------
+# Block deck
+# ----------------------------------------------------------------------------
+
+def block_lines(gl):
+    conditions = bench.Conditions("header.spice", "cells.spice", ".", "typical", 27.0, 1.5, 1.2)
+    text = model.block_deck(conditions, 16, 27.0, 1.5, 1.2, model.off_core_elements(), "blocks.raw",
+                            25e9, 29e9, 5, gl=gl)
+    return [line.split() for line in text.splitlines()]
+
+
+@pytest.mark.parametrize("gl, volts", [(0, 0.0), (1, 1.5)])
+def test_stage_two_takes_gl_from_a_driver(gl, volts):
+    lines = block_lines(gl)
+    stage_two = next(line for line in lines if line[-1] == "lna_stage2")
+    source = next(line for line in lines if line[0] == "vgl")
+    resistor = next(line for line in lines if line[0] == "rgl")
+
+    assert stage_two[1:-1] == ["s2_in", "s2_coll3", "s2_out", "vbias", "gl", "vdd", "0"]
+    assert source[1:3] == ["glsrc", "0"] and float(source[-1]) == pytest.approx(volts)
+    assert resistor[1:] == ["glsrc", "gl", "1k"]
+
+
+def test_block_deck_refuses_a_third_mode():
+    with pytest.raises(bench.BenchError):
+        block_lines(2)
 
 
 # ----------------------------------------------------------------------------

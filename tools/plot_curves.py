@@ -14,15 +14,17 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-RUNS       = Path("build/signoff")
-TABLES     = Path("doc/records")
-PLOTS      = Path("doc/plots")
-CORNERS    = ("typical", "slow", "fast")
-COLOURS    = {"typical": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
-BAND_GHZ   = (25.0, 29.0)
-SIZE       = (8.0, 5.0)
-DPI        = 100
-FIGURE     = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
+RUNS         = Path("build/signoff")
+TABLES       = Path("doc/records")
+PLOTS        = Path("doc/plots")
+CORNERS      = ("typical", "slow", "fast")
+COLOURS      = {"typical": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
+MODE_STYLES  = {"high": "-", "low": "--"}
+MODE_COLOURS = {"high": "tab:blue", "low": "tab:orange"}
+BAND_GHZ     = (25.0, 29.0)
+SIZE         = (8.0, 5.0)
+DPI          = 100
+FIGURE       = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
 CURVES = {
     "sparameters":  "sparameters.csv",
@@ -117,7 +119,8 @@ def curves(record):
     sparameter_plot(record, result, tables["sparameters"], labels)
     corner_plot(record, result, tables["noise_figure"], labels, "frequency_ghz", "nf_db",
                 ("frequency (GHz)", "noise figure, 290 K source (dB)"),
-                "Noise figure from .noise at the corner temperature, extracted core", "noise_figure", band=True)
+                "Noise figure from .noise at the corner temperature, extracted core "
+                "(solid high gain, dashed low gain)", "noise_figure", band=True)
     supplies = {corner: f"{corner} ({printed[corner]['vdd_v']} V and {printed[corner]['vdd1_v']} V, code {codes[corner]})"
                 for corner in CORNERS}
     corner_plot(record, result, tables["temperature"], supplies, "temp_c", "s21_db",
@@ -125,16 +128,22 @@ def curves(record):
                 "S21 at 27 GHz against temperature at the code trimmed at 27 C, extracted core", "temperature")
 
 
+def of_mode(rows, mode):
+    return [row for row in rows if row["mode"] == mode]
+
+
 def sparameter_plot(record, result, by_corner, labels):
     figure, grid = plt.subplots(2, 2, figsize=SIZE, dpi=DPI, sharex=True)
     for axes, name in zip(grid.flat, ("s11_db", "s21_db", "s22_db", "s12_db")):
         lowest = []
         for corner in CORNERS:
-            rows = by_corner[corner]
-            frequency = column(rows, "frequency_ghz")
-            values = column(rows, name)
-            axes.plot(frequency, values, color=COLOURS[corner], lw=1.1, label=labels[corner])
-            lowest.append(min(value for f, value in zip(frequency, values) if f >= 10))
+            for mode, style in MODE_STYLES.items():
+                rows = of_mode(by_corner[corner], mode)
+                frequency = column(rows, "frequency_ghz")
+                values = column(rows, name)
+                axes.plot(frequency, values, style, color=COLOURS[corner], lw=1.0,
+                          label=labels[corner] if mode == "high" else None)
+                lowest.append(min(value for f, value in zip(frequency, values) if f >= 10))
         axes.axvspan(*BAND_GHZ, color="0.9", zorder=0)
         axes.set_ylim(bottom=min(lowest) - 5)
         axes.set_ylabel(f"|S{name[1:3]}| (dB)")
@@ -142,19 +151,23 @@ def sparameter_plot(record, result, by_corner, labels):
     for axes in grid[1]:
         axes.set_xlabel("frequency (GHz)")
     grid[0, 0].legend(fontsize=7, loc="lower left")
-    figure.suptitle("S parameters at the trimmed code, extracted core, three corners", fontsize=10)
+    figure.suptitle("S parameters at the trimmed code, extracted core, three corners "
+                    "(solid high gain, dashed low gain)", fontsize=10)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     caption(figure, record, result, "lna/curves.py")
     save(figure, PLOTS / f"{record}_sparameters.png", record, "lna/curves.py")
 
 
 def corner_plot(record, result, by_corner, labels, x, y, axis_labels, title, name, marker="o-", band=False):
-    """One curve a corner against one column of the curve tables."""
+    """One curve a corner and mode against one column of the curve tables."""
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     for corner in CORNERS:
         rows = by_corner[corner]
-        axes.plot(column(rows, x), column(rows, y), marker, ms=3 if band else 4, color=COLOURS[corner],
-                  label=labels[corner])
+        modes = MODE_STYLES if "mode" in rows[0] else {None: "-"}
+        for mode, style in modes.items():
+            chosen = rows if mode is None else of_mode(rows, mode)
+            axes.plot(column(chosen, x), column(chosen, y), marker[0] + style, ms=3 if band else 4,
+                      color=COLOURS[corner], label=labels[corner] if mode in (None, "high") else None)
     if band:
         axes.axvspan(*BAND_GHZ, color="0.9", zorder=0)
     axes.set_xlabel(axis_labels[0])
@@ -173,51 +186,99 @@ def corner_plot(record, result, by_corner, labels, x, y, axis_labels, title, nam
 
 def compression(record):
     result = verdict(record)
-    folder = RUNS / record / "spec" / "compression" / "typical"
-    rows = read_table(folder / "p1db.csv")
-    log = folder / "command.log"
-    printed = dict(FIGURE.findall(log.read_text())) if log.is_file() else {}
+    runs = {"high": RUNS / record / "spec" / "compression" / "typical",
+            "low": RUNS / record / "spec" / "compression_low" / "typical"}
+    tables = {mode: read_table(folder / "p1db.csv") for mode, folder in runs.items()}
+    printed = {mode: dict(FIGURE.findall((folder / "command.log").read_text()))
+               if (folder / "command.log").is_file() else {} for mode, folder in runs.items()}
 
     write_table(TABLES / "p1db.csv",
                 f"Generated by tools/plot_curves.py from signoff run records/{record}.toml "
-                f"(lna/compression.py) on the extracted core, typical corner, 27 GHz; verdict {result}", rows)
+                f"(lna/compression.py) on the extracted core, typical corner, 27 GHz, both modes; "
+                f"verdict {result}", tables["high"] + tables["low"])
 
-    steady = [row for row in rows if row["status"] == "steady"]
-    others = [row for row in rows if row["status"] != "steady"]
-    figure, power = plt.subplots(figsize=SIZE, dpi=DPI)
-    power.plot(column(steady, "pin_dbm"), column(steady, "pout_dbm"), "o-", ms=4, color="tab:blue",
-               label="output power")
+    figure, (power, gain) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
+    notes = []
+    for mode, rows in tables.items():
+        colour = MODE_COLOURS[mode]
+        steady = [row for row in rows if row["status"] == "steady"]
+        others = [row for row in rows if row["status"] != "steady"]
+        power.plot(column(steady, "pin_dbm"), column(steady, "pout_dbm"), "o-", ms=3, color=colour,
+                   label=f"{mode} gain")
+        gain.plot(column(steady, "pin_dbm"), column(steady, "gain_db"), "s-", ms=3, color=colour,
+                  label=f"{mode} gain")
+        for row in others:
+            gain.axvline(float(row["pin_dbm"]), color=colour, lw=0.8, ls=":")
+        if others:
+            failed = sum(row["status"] == "failed" for row in others)
+            notes.append(f"{mode} gain, dotted: powers that failed ({failed}) or did not settle "
+                         f"({len(others) - failed})")
+        if "p1db_in_dbm" in printed[mode]:
+            pin, small = float(printed[mode]["p1db_in_dbm"]), float(printed[mode]["gain_small_db"])
+            gain.axhline(small - 1, color=colour, lw=0.8, alpha=0.5)
+            gain.axvline(pin, color=colour, lw=0.8)
+            gain.annotate(f"{pin:.1f} dBm", (pin, small - 1), xytext=(4, 6), textcoords="offset points",
+                          fontsize=8, color=colour)
     power.set_xlabel("available input power (dBm)")
-    power.set_ylabel("output power into 50 ohm (dBm)", color="tab:blue")
-    power.grid(True, alpha=0.3)
-    gain = power.twinx()
-    gain.plot(column(steady, "pin_dbm"), column(steady, "gain_db"), "s--", ms=4, color="tab:red", label="gain")
-    gain.set_ylabel("transducer gain (dB)", color="tab:red")
-    for row in others:
-        power.axvline(float(row["pin_dbm"]), color="0.6", lw=0.8, ls=":")
-    if "p1db_in_dbm" in printed:
-        pin, small = float(printed["p1db_in_dbm"]), float(printed["gain_small_db"])
-        gain.axhline(small - 1, color="tab:red", lw=0.8, alpha=0.6)
-        power.axvline(pin, color="k", lw=0.8)
-        power.annotate(f"input P1dB {pin:.1f} dBm\noutput {float(printed['p1db_out_dbm']):.1f} dBm",
-                       (pin, float(printed["p1db_out_dbm"])), xytext=(8, -30), textcoords="offset points", fontsize=8)
+    power.set_ylabel("output power into 50 ohm (dBm)")
+    gain.set_xlabel("available input power (dBm)")
+    gain.set_ylabel("transducer gain (dB)")
+    for axes in (power, gain):
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=8)
     title = "Gain compression at 27 GHz, typical corner, extracted core, transient after power-up"
-    failed = sum(row["status"] == "failed" for row in others)
-    if others:
-        title += (f"\ndotted: {failed} runs that failed to converge, "
-                  f"{len(others) - failed} that did not settle")
-    power.set_title(title, fontsize=10)
+    if notes:
+        title += "\n" + "; ".join(notes)
+    figure.suptitle(title, fontsize=10)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     caption(figure, record, result, "lna/compression.py")
     save(figure, PLOTS / "p1db.png", record, "lna/compression.py")
 
 
+# ----------------------------------------------------------------------------
+# Intercept record
+# ----------------------------------------------------------------------------
+
+def intercept(record):
+    result = verdict(record)
+    folder = RUNS / record / "spec" / "iip3" / "typical"
+    rows = read_table(folder / "iip3.csv")
+    printed = figures(folder, ("iip3_dbm", "oip3_dbm", "gain_db", "im3_slope"))
+    write_table(TABLES / "iip3_tones.csv",
+                f"Generated by tools/plot_curves.py from signoff run records/{record}.toml "
+                f"(lna/intercept.py) on the extracted core, typical corner, high gain, power per tone; "
+                f"verdict {result}", rows)
+
+    iip3, oip3, gain = (float(printed[name]) for name in ("iip3_dbm", "oip3_dbm", "gain_db"))
+    pin = column(rows, "pin_dbm")
+    reach = [min(pin) - 4, iip3 + 4]
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    axes.plot(pin, column(rows, "pout_dbm"), "o", color="tab:blue", label="each tone")
+    axes.plot(pin, column(rows, "im3_dbm"), "s", color="tab:red",
+              label=f"third-order products, slope {float(printed['im3_slope']):.2f} dB/dB")
+    axes.plot(reach, [value + gain for value in reach], "-", lw=0.8, color="tab:blue")
+    axes.plot(reach, [3 * value + oip3 - 3 * iip3 for value in reach], "-", lw=0.8, color="tab:red")
+    axes.plot([iip3], [oip3], "k+", ms=10)
+    axes.annotate(f"IIP3 {iip3:.1f} dBm, OIP3 {oip3:.1f} dBm", (iip3, oip3), xytext=(-150, 8),
+                  textcoords="offset points", fontsize=8)
+    axes.set_xlabel("available input power of each tone (dBm)")
+    axes.set_ylabel("output power into 50 ohm (dBm)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8, loc="lower right")
+    axes.set_title("Two-tone intercept at 26.9 and 27.1 GHz, typical corner, high gain, extracted core",
+                   fontsize=10)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    caption(figure, record, result, "lna/intercept.py")
+    save(figure, PLOTS / "iip3.png", record, "lna/intercept.py")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Tabulate and plot the curves of a record run.")
-    parser.add_argument("record", choices=("curves", "compression"))
+    records = {"curves": curves, "compression": compression, "iip3": intercept}
+    parser.add_argument("record", choices=tuple(records))
     arguments = parser.parse_args()
     try:
-        {"curves": curves, "compression": compression}[arguments.record](arguments.record)
+        records[arguments.record](arguments.record)
     except CurveError as error:
         print(f"plot_curves.py: {error}", file=sys.stderr)
         return 1
