@@ -421,3 +421,17 @@ rail) moved the error by only 0.06 dB, because the cascode holds Q2's
 collector. The fault gl_on_d4, the core's gl pin wired to the d4 net in the
 top level, moves the model's error to 6.8 dB at typical and is caught by
 the model's row.
+
+26. The gain peaks below the band
+=================================
+
+With R_LOAD the output section is broadband, so the output tank no longer
+peaks the gain at 27 GHz, and the high-gain S21 of the extracted core peaks
+near 23.5 GHz and falls by about 3.5 dB from 25 to 29 GHz at typical
+(``make curves``). The interstage tank sets the peak. In copies of the top
+level on the extracted core, L_D1 of 100 pH moved the peak to 26.5 GHz and
+cut the tilt to 0.6 dB, but the high-gain S11 rose to -2 dB at the fast
+corner at -40 C, because without the damper Q1's input follows the
+interstage tuning through its collector-base capacitance. L_D1 of 115 pH
+gave -4.3 dB. The match is kept and the tilt is stated in the datasheet.
+The band-gain row keeps 5.4 dB of margin at the slow corner at 125 C.
