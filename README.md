@@ -1,6 +1,6 @@
 # segura-ka
 
-segura-ka is an open hard macro for IHP SG13G2: a two-stage 25 to 29 GHz low-noise amplifier with a trimmed HBT bias, for the receive channels of millimetre-wave fixed-wireless backhaul chips. Stage one is an npn13G2 common-emitter stage with inductive emitter degeneration, matched for noise and input together. Stage two is an npn13G2 cascode. Both take their bias from one diode-connected HBT replica, fed by a 5-bit current-mirror trim DAC from a PTAT reference at pin IREF. The input bias reaches Q1 through a kit rppd resistor (R_FEED1) on the pad side of the series input inductor, behind the cap_cmim DC block, so it shunts a 50 ohm node rather than the base. The inductors are lumped models with a Q of 15, outside the core.
+segura-ka is an open hard macro for IHP SG13G2: a two-stage 25 to 29 GHz low-noise amplifier with a trimmed HBT bias, for the receive channels of millimetre-wave fixed-wireless backhaul chips. Stage one is an npn13G2 common-emitter stage with inductive emitter degeneration, matched for noise and input together. Stage two is an npn13G2 cascode whose output tank is loaded by a kit rppd resistor (R_LOAD), so that a single L-section matches it to 50 ohm across the band. A switched shunt leg at the interstage node gives a low-gain mode of about 7 dB less gain and 7 dB more input compression, selected by the static pin GL. Both stages take their bias from one diode-connected HBT replica, fed by a 5-bit current-mirror trim DAC from a PTAT reference at pin IREF. The input bias reaches Q1 through a kit rppd resistor (R_FEED1) on the pad side of the series input inductor, behind the cap_cmim DC block, so it shunts a 50 ohm node rather than the base. The inductors are lumped models with a Q of 15, outside the core.
 
 ## 1 Block diagram
 
@@ -9,15 +9,17 @@ The dotted box is the edge of the drawn core (lna_core), and each * is a pin of 
 ```
                    L_IN (off core)            L_D1 (off core)                       L_D2 (off core)
                 feed *--(((((--* base      coll *--(((((--* vdd1 (1.2 V)      coll3 *--(((((--* vdd (1.5 V)
- ...................:...........:...............:..............................:..................
- :          C_IN    |           |               |                              |     C_OUT       :
+ ...................:...........:...............:..............................:.......R_LOAD.....
+ :          C_IN    |           |               |                              +--/\/\/--+ vdd    :
  RFIN o-*--||-------+           +--B  Q1  C-----+---||---+--- B Q2 C -- E Q3 C --+-----||-----* RFOUT
- :                  |                 E        C_C      |           B                          :
- :           R_FEED1|                 |    damper       R_FEED2    divider + bypass            :
- :                  +-----------------|----VBIAS*-------+                                      :
- :                                    |      |                                                 :
- :                                    |  lna_bias <--IDAC-- trim_dac <--* IREF, * D4..D0       :
- ....................................:.............................................................
+ :                  |                 E         |   C_C  |           B                 C_OUT      :
+ :           R_FEED1|                 |       C_STEP     R_FEED2    divider + bypass             :
+ :                  |                 |       R_STEP      |                                       :
+ :                  |                 |   GL *--| M_STEP  |                                       :
+ :                  +-----------------|----VBIAS*---------+                                       :
+ :                                    |      |                                                    :
+ :                                    |  lna_bias <--IDAC-- trim_dac <--* IREF, * D4..D0          :
+ ....................................:..............................................................
                                 emit *--(((((--* vss
                                   L_S1 (off core)
 ```
@@ -26,25 +28,41 @@ The leaves are xschem schematics in circuits/ (lna_stage1, lna_stage2, lna_bias,
 
 ## 2 Results
 
-The figures below come from `make test` on 2026-12-22, that is `signoff run signoff/lna.toml`, on the extracted core with the inductors and the route estimates put back. Typical is tt, 1.5 V and 1.2 V, 27 C. The worst case is taken over the three corners, at -40, 27 and 125 C where the row asks for it, and over the mismatch samples. The datasheet (doc/datasheet.rst) gives every row with its least, typical and greatest value, the curves and the records, and the production trim procedure is in doc/trim_procedure.rst.
+The figures below come from `make test` on 2026-12-22, that is `signoff run signoff/lna.toml`, on the extracted core with the inductors and the route estimates put back. Typical is tt, 1.5 V and 1.2 V, 27 C. The worst case is taken over the three corners, at -40, 27 and 125 C where the row asks for it, and over the mismatch samples. The trim always runs in high gain, and the low-gain figures are taken at the code trimmed in high gain. The datasheet (doc/datasheet.rst) gives every row with its least, typical and greatest value, the curves and the records, and the production trim procedure is in doc/trim_procedure.rst.
 
-| Figure | Typical | Worst over corners | Limit | Bench |
+| Figure | Typical | Worst over corners | Limit | Run |
 |---|---|---|---|---|
-| Tone gain at 27 GHz, -30 dBm, after power-up | 26.7 dB | 26.3 dB (fast) | at least 12 dB | tone |
-| S21 at 27 GHz at code 16 (G_NOM) | 27.24 dB | | | trim |
-| Trim error (trimmed code at typical: 16) | 0.0001 dB | 0.12 dB (fast), 0.24 dB (mismatch, fast) | at most 1.0 dB | trim |
-| S21 over 25 to 29 GHz, least | 25.4 dB | 22.3 dB (slow, 125 C) | at least 12 dB | amp |
-| S11 over 25 to 29 GHz, greatest | -14.1 dB | -12.6 dB (fast, -40 C) | at most -7 dB | amp |
-| Noise figure at 27 GHz, 290 K source | 2.58 dB | 3.52 dB (slow, 125 C) | at most 5.0 dB (stretch 3.5 dB at typical) | amp |
-| Least K, 0.1 to 100 GHz, codes 0, 8, 24, 31 and trimmed | 2.71 (code 31, 54 GHz) | 2.01 (fast, -40 C, code 31, 59 GHz) | above 1 | amp |
-| Greatest delta, same | 0.9986 (0.1 GHz) | 0.9989 (fast, 125 C) | below 1 | amp |
-| Supply power | 8.07 mW | | at most 12 mW (typical) | amp |
-| S21 drift, -40 to 125 C at fixed code | 1.10 dB | 1.82 dB (slow) | at most 3.0 dB (stretch 1.5 dB) | drift |
+| Tone gain at 27 GHz, -30 dBm, after power-up | 20.8 dB | 20.4 dB (fast) | at least 12 dB | tone |
+| S21 at 27 GHz at code 16 (G_NOM) | 20.62 dB | | | trim |
+| Trim error (trimmed code at typical: 16) | 0.0004 dB | 0.12 dB (fast), 0.26 dB (mismatch, fast) | at most 1.0 dB | trim |
+| S21 over 25 to 29 GHz, least, high gain | 18.7 dB | 17.4 dB (slow, 125 C) | at least 12 dB | amp |
+| S11 over 25 to 29 GHz, greatest, high gain | -10.9 dB | -8.1 dB (fast, -40 C) | at most -7 dB | amp |
+| S22 over 25 to 29 GHz, greatest, high gain | -14.3 dB | -13.6 dB (typical, 125 C), -10.4 dB (fast, -40 C) | at most -10 dB at typical, -9 dB at slow and fast (own rows) | amp |
+| Noise figure at 27 GHz, 290 K source, high gain | 2.37 dB | 3.33 dB (slow, 125 C) | at most 5.0 dB (stretch 3.5 dB at typical) | amp |
+| Least K, 0.1 to 100 GHz, codes 0, 8, 24, 31 and trimmed, high gain | 15.3 | 14.3 (fast, -40 C) | above 1 | amp |
+| Greatest delta, same | 0.9986 | 0.9989 (fast, 125 C) | below 1 | amp |
+| Supply power | 8.10 mW | | at most 12 mW (typical) | amp |
+| Gain step, high less low gain S21 at 27 GHz | 6.76 dB | 5.22 dB (slow, 125 C) to 7.99 dB (fast, -40 C) | 5 to 9 dB (own row) | low |
+| S21 at 27 GHz, low gain | 13.86 dB | | | low |
+| S11 over 25 to 29 GHz, greatest, low gain | -13.6 dB | -10.3 dB (fast, -40 C) | at most -7 dB (own row) | low |
+| S22 over 25 to 29 GHz, greatest, low gain | -14.4 dB | -14.0 dB (typical, 125 C), -10.1 dB (fast, -40 C) | at most -10 dB at typical, -9 dB at slow and fast (own rows) | low |
+| Noise figure at 27 GHz, low gain | 4.20 dB | 5.32 dB (slow, 125 C) | at most 5.5 dB (own row) | low |
+| Least K, codes 0, 31 and trimmed, low gain | 60.8 | 53.6 (slow, 125 C) | above 1 (own row) | low |
+| Settling after a GL edge, to 0.2 dB | 0.43 ns | 0.43 ns | at most 20 ns (own row) | mode |
+| S21 drift, -40 to 125 C at fixed code | 1.36 dB | 1.61 dB (slow) | at most 3.0 dB (stretch 1.5 dB) | drift |
 | DAC least step (nominal, then 30 mismatch samples) | 0.99 LSB | 0.91 LSB (slow) | above 0 LSB | dac |
-| Model against transistors, S21 at 27 GHz, code 16 | 0.007 dB | 0.009 dB (fast) | at most 0.5 dB | model |
+| Model against transistors, S21 at 27 GHz, code 16 | 0.043 dB | 0.043 dB (typical) | at most 0.5 dB | model |
 | VBIAS overshoot after a 5 uA step, worst code | 1.9 % | 4.0 % (fast) | at most 20 % (own row) | bias_step |
 
-Every row is met on the extracted core at all three corners, at -40, 27 and 125 C and over the mismatch samples, and the three planted faults are caught, so `signoff run signoff/lna.toml` ends in SIGNOFF PASS. The stretch drift row is missed (1.82 dB at the slow corner) and is printed as such. The cells' own configurations end in SIGNOFF PASS. signoff/pending lists what stays open: the stretch drift row and the coupling of the output spiral, which three recorded attempts show out of reach at a k of 0.01 (the datasheet gives the placement rule that keeps the amplifier stable).
+The records below run outside CI on the extracted core at typical, each by its make target on 2026-12-22, and have no limit of the specification.
+
+| Figure | High gain | Low gain | Run |
+|---|---|---|---|
+| Input 1 dB compression at 27 GHz | -15.3 dBm (output +4.3 dBm) | -8.4 dBm (output +4.5 dBm) | `make p1db` |
+| Third-order intercept, tones at 26.9 and 27.1 GHz | IIP3 -12.1 dBm, OIP3 +8.6 dBm, IM3 slope 2.91 dB/dB | not run | `make iip3` |
+| Coupling threshold, L_IN with L_D2 (least K over four corners and both modes) | -0.0037 (fast, -40 C) | | `make coupling` |
+
+Every locked row is met on the extracted core at all three corners, at -40, 27 and 125 C and over the mismatch samples, and so is every own row of the two modes. `signoff run signoff/lna.toml` ends in SIGNOFF OPEN, because the circuit fault stage_one_on_vdd is no longer caught by the model's row (0.46 dB at the fast corner against 0.5 dB) and stays in as a listed miss. The faults rfout_across_input, gl_on_d4 and bit4_unit_on_bit3 are caught. The cells' own configurations end in SIGNOFF PASS, except lna_stage2, whose own gain row of 14 dB was set for the first release's tank and now reads 9.0 to 9.9 dB by design. The stretch drift row is missed (1.61 dB at the slow corner) and is printed as such. signoff/pending lists everything that stays open, with its reason.
 
 The model's population (`make population`, 5000 parts at each corner) trims every part within 0.32 dB of G_NOM, with 100 % yield on the gain, trim and drift limits.
 
@@ -57,6 +75,7 @@ The macro's ports are listed below. The code pins are static and are set by the 
 | RFIN, RFOUT | analog | 50 ohm RF ports, 40 fF of pad capacitance each (in the testbench port) |
 | IREF | input | 20 uA at 27 C, proportional to absolute temperature, into the pin |
 | D4..D0 | input | trim code, active high, D4 is the MSB |
+| GL | input | low-gain mode, active high, static, driven at 0 or VDD like D4..D0 |
 | VDD1 | supply | 1.2 V, stage one collector |
 | VDD | supply | 1.5 V, stage two, bias and DAC |
 | VSS | supply | ground and substrate |
@@ -73,10 +92,11 @@ The make targets are listed below.
 | `make test` | runs pytest and `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make layout` | runs the Magic scripts of layout/ into build/layout |
 | `make layout-plot` | renews the picture of the core, doc/plots/lna_core_layout.png |
-| `make coupling` | record outside CI: the least K with pairs of inductors coupled, with smaller couplings and with three damping attempts, doc/records/coupling.csv |
+| `make coupling` | record outside CI: the least K with each pair of inductors coupled alone, in both modes at four corners, and the threshold of each pair with L_D2 at both signs, doc/records/coupling.csv and coupling_thresholds.csv |
 | `make crossings` | record outside CI: the crossings of the corners, doc/records/crossings.csv |
-| `make curves` | record outside CI: S parameters, noise figure and S21 against temperature at the three corners, doc/records/curves*.csv and doc/plots/curves_*.png |
-| `make p1db` | record outside CI: input 1 dB compression at 27 GHz at typical, doc/records/compression.csv, doc/records/p1db.csv and doc/plots/p1db.png |
+| `make curves` | record outside CI: S parameters and noise figure in both modes and S21 against temperature at the three corners, doc/records/curves*.csv and doc/plots/curves_*.png |
+| `make p1db` | record outside CI: input 1 dB compression at 27 GHz at typical in both modes, doc/records/compression.csv, doc/records/p1db.csv and doc/plots/p1db.png |
+| `make iip3` | record outside CI: two-tone third-order intercept at 26.9 and 27.1 GHz at typical in high gain, doc/records/iip3.csv, doc/records/iip3_tones.csv and doc/plots/iip3.png |
 | `make population` | record outside CI: the model's trimmed-gain population, doc/records/population.csv and the histograms in doc/plots |
 | `make datasheet` | renews the datasheet's table of characteristics, doc/characteristics.rst, from the last `make test` |
 | `make feed-sweep` | record on the schematic: the R_FEED1 sweep, doc/feed_sweep.csv and doc/plots/feed_sweep.png |
