@@ -18,7 +18,7 @@ xstage   in      coll3   out     vbias   0       vdd     0       lna_stage2
 
 *----------------------------------------------------------------------- load inductor
 * L_D2 as in the top level, with a 0 V source that reads the collector current
-xld2     coll3   ld2     ind_q15 l=410p
+xld2     coll3   ld2     ind_q15 l=395p
 vic      vdd     ld2     0
 
 *----------------------------------------------------------------------- ports

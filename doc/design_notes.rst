@@ -403,7 +403,7 @@ at the fast corner at -40 C.
 Stage two's own configuration holds the stage's S21 between 50 ohm ports
 at 14 dB, a row set for the first release's 1.4 kohm tank. R_LOAD sets
 190 ohm at coll3, which lowers the stage's gain by about 8.7 dB by design,
-and ``signoff run signoff/lna_stage2.toml`` reads 9.0 to 9.9 dB over the
+and ``signoff run signoff/lna_stage2.toml`` reads 9.1 to 9.9 dB over the
 corners. The row is kept as it was and listed in signoff/pending, and the
 amplifier's own rows on the extracted core hold the gain of the whole
 amplifier.

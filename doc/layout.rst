@@ -109,7 +109,7 @@ below gives the outcome. Area is reported only.
      - 106.0 x 64.0
      - 6784
      - 17 devices, 7 ports
-     - S21 at 27 GHz with L_D2 of 410 pH, 9.0 dB at slow (at least 14 dB,
+     - S21 at 27 GHz with L_D2 of 395 pH, 9.1 dB at slow (at least 14 dB,
        missed)
    * - lna_bias
      - 58.0 x 63.3
@@ -247,28 +247,33 @@ ranges: ff with bcs passives at 125 C and the low supplies (1.425 V and
 1.14 V), ss transistors with bcs passives, and ff transistors with wcs
 passives (both at 27 C and nominal supplies). The slow corner of the
 sign-off (ss with wcs passives, low supplies, -40 C) is already the slow and
-cold crossing. Every row held (doc/records/crossings.csv, verdict PASS). The
-least K was 1.66 (ff with wcs passives), the greatest S11 -12.5 dB (ss with
-bcs passives) and the greatest noise figure 3.1 dB (fast, hot and low), the
-worst trim error 0.27 dB and the greatest VBIAS overshoot 9.7 % (both ff
-with wcs passives).
+cold crossing. Every amplifier row held in both modes, and stage two's own
+gain row (14 dB, set for the first release's tank) missed at every crossing,
+8.1 to 10.9 dB, as it does at the corners (doc/records/crossings.csv,
+verdict FAIL, listed in signoff/pending). The least K was 13.5 in high gain
+and 51.7 in low gain (both ff with wcs passives), the greatest S11 -8.7 dB
+in high gain (ff with wcs passives) and -10.7 dB in low gain (fast, hot and
+low), the greatest noise figure 2.9 dB in high gain and 4.9 dB in low gain
+(both fast, hot and low), the step 6.1 to 7.3 dB, the worst trim error
+0.22 dB and the greatest VBIAS overshoot 9.7 % (both ff with wcs passives).
 
-``make coupling`` runs records/coupling.toml at typical and at the fast
-corner at -40 C. It couples each pair of the four inductors alone with k of
-0.01 and 0.03 of either sign, in a copy of the top level, and takes the
-least K over 0.1 to 100 GHz at the trimmed code and code 31
-(doc/records/coupling.csv, verdict FAIL). Around stage one, where the
-spirals of L_IN, L_S1 and L_D1 stand 43 to 77 um apart by their pins, a k of
-0.01 of either sign keeps the least K at 1.95 or more, against 2.01 with no
-coupling. A k of 0.03 keeps it at 1.96 or more, except +0.03 between L_IN
-and L_D1, which takes it to 0.29. Any coupling of 0.01 between L_D2 and a
-stage-one spiral takes it below 1 (down to -0.41), so the output spiral
-must be kept far from the others. Its pins are at the far east edge, 115 um
-or more from the others, and the real spirals' coupling has not been
-computed. The same record runs three attempts at damping the loop, none of
-which holds K above 1 with a k of 0.01 (design notes, note 17), and the
-couplings below which K stays above 1 (0.0005 on every pair with L_D2). The
-case stays open in signoff/pending as out of reach.
+``make coupling`` runs records/coupling.toml at typical, slow, fast and at
+the fast corner at -40 C, in both modes. In a copy of the top level it
+couples each pair of L_D2 with a stage-one spiral alone, with k of 0.0005,
+0.001, 0.002, 0.003 and 0.005 of either sign, and each pair of the three
+stage-one spirals with 0.01 of either sign, and takes the least K over 0.1
+to 100 GHz at the trimmed code and code 31 (doc/records/coupling.csv,
+verdict PASS). The threshold of each pair and sign, the k at which the
+least K over every corner and both modes reaches 1, is in
+doc/records/coupling_thresholds.csv, with the dotted end of each spiral
+(its first-named node in circuits/lna.spice: feed for L_IN, emit for L_S1,
+coll for L_D1 and coll3 for L_D2). L_IN with L_D2 crosses at -0.0037, at
+the fast corner at -40 C in high gain, against about -0.0008 on the first
+release. Every other pair with L_D2 holds K above 1 beyond 0.005 at both
+signs, and the stage-one pairs keep it above 4.9 at 0.01. A k of 0.01 on a
+pair with L_D2 was out of reach on the first release after three damping
+attempts (design notes, note 17), and that case stays open in
+signoff/pending. The real spirals' coupling has not been computed.
 
 7. Not extracted or not checked
 ===============================

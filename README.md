@@ -62,7 +62,7 @@ The records below run outside CI on the extracted core at typical, each by its m
 | Third-order intercept, tones at 26.9 and 27.1 GHz | IIP3 -12.1 dBm, OIP3 +8.6 dBm, IM3 slope 2.91 dB/dB | not run | `make iip3` |
 | Coupling threshold, L_IN with L_D2 (least K over four corners and both modes) | -0.0037 (fast, -40 C) | | `make coupling` |
 
-Every locked row is met on the extracted core at all three corners, at -40, 27 and 125 C and over the mismatch samples, and so is every own row of the two modes. `signoff run signoff/lna.toml` ends in SIGNOFF OPEN, because the circuit fault stage_one_on_vdd is no longer caught by the model's row (0.46 dB at the fast corner against 0.5 dB) and stays in as a listed miss. The faults rfout_across_input, gl_on_d4 and bit4_unit_on_bit3 are caught. The cells' own configurations end in SIGNOFF PASS, except lna_stage2, whose own gain row of 14 dB was set for the first release's tank and now reads 9.0 to 9.9 dB by design. The stretch drift row is missed (1.61 dB at the slow corner) and is printed as such. signoff/pending lists everything that stays open, with its reason.
+Every locked row is met on the extracted core at all three corners, at -40, 27 and 125 C and over the mismatch samples, and so is every own row of the two modes. `signoff run signoff/lna.toml` ends in SIGNOFF OPEN, because the circuit fault stage_one_on_vdd is no longer caught by the model's row (0.46 dB at the fast corner against 0.5 dB) and stays in as a listed miss. The faults rfout_across_input, gl_on_d4 and bit4_unit_on_bit3 are caught. The cells' own configurations end in SIGNOFF PASS, except lna_stage2, whose own gain row of 14 dB was set for the first release's tank and now reads 9.1 to 9.9 dB by design. The stretch drift row is missed (1.61 dB at the slow corner) and is printed as such. signoff/pending lists everything that stays open, with its reason.
 
 The model's population (`make population`, 5000 parts at each corner) trims every part within 0.32 dB of G_NOM, with 100 % yield on the gain, trim and drift limits.
 
