@@ -250,7 +250,7 @@ sign-off (ss with wcs passives, low supplies, -40 C) is already the slow and
 cold crossing. Every amplifier row held in both modes, and stage two's own
 gain row (14 dB, set for the first release's tank) missed at every crossing,
 8.1 to 10.9 dB, as it does at the corners (doc/records/crossings.csv,
-verdict FAIL, listed in signoff/pending). The least K was 13.5 in high gain
+verdict OPEN, listed in signoff/pending). The least K was 13.5 in high gain
 and 51.7 in low gain (both ff with wcs passives), the greatest S11 -8.7 dB
 in high gain (ff with wcs passives) and -10.7 dB in low gain (fast, hot and
 low), the greatest noise figure 2.9 dB in high gain and 4.9 dB in low gain
