@@ -208,7 +208,8 @@ reviewed by reading and hand calculation before any issue of it was built.
 Five cases were found on the first reading (N1 to N5) and four on a second
 reading of the gain step (N6 to N9). The table below gives each case with
 the run or test that now covers it. Figures marked extracted come from
-``make test`` on the drawn core of the second release.
+the named run on the extracted core of the second release, on 2026-12-22,
+and the rows' own figures from ``make test`` of that day.
 
 .. list-table::
    :header-rows: 1
@@ -226,8 +227,9 @@ the run or test that now covers it. Figures marked extracted come from
      - The step is a switched shunt leg at the interstage node, ahead of
        Q2, so that low gain raises the compression until stage one
        compresses.
-     - ``make p1db`` in both modes (doc/records/p1db.csv) and ``make
-       iip3`` (doc/records/iip3.csv).
+     - ``make p1db`` in both modes (doc/records/p1db.csv), extracted:
+       -15.3 dBm in high gain and -8.4 dBm in low gain, and ``make iip3``
+       (doc/records/iip3.csv), IIP3 -12.1 dBm in high gain.
    * - N2
      - One tracking slope in codes per kelvin cannot hold the drift at
        every corner.
@@ -243,7 +245,9 @@ the run or test that now covers it. Figures marked extracted come from
      - The coupling record runs on the new stage two in both modes, and
        each threshold is measured at both signs.
      - ``make coupling`` (records/coupling.toml), with its row
-       threshold_min_abs, table in doc/records/coupling.csv.
+       coupling_threshold, tables in doc/records/coupling.csv and
+       coupling_thresholds.csv. Extracted: -0.0037 for L_IN with L_D2,
+       beyond 0.005 for every other pair and sign.
    * - N4
      - S22 of -10 dB fails over most of the first plan's range of R_P.
      - medium
@@ -265,8 +269,9 @@ the run or test that now covers it. Figures marked extracted come from
      - high
      - The leg is R_STEP of 15.6 ohm and a 48 um switch of about 10 ohm,
        and L_D1 is tuned with the off leg in place.
-     - gain_step at every corner and temperature, and the high-gain rows
-       with the off leg drawn.
+     - gain_step at every corner and temperature (extracted: 5.22 to
+       7.99 dB, so the spread exceeds the +-1 dB budget, design notes,
+       note 22), and the high-gain rows with the off leg drawn.
    * - N7
      - S11 moved further than budgeted with the mode.
      - medium
@@ -278,10 +283,13 @@ the run or test that now covers it. Figures marked extracted come from
      - The leg's noise is in the budget. The interstage damper is removed,
        because with it the low-gain noise figure reached 5.8 dB at the slow
        corner at 125 C (design notes, note 21).
-     - low_noise_figure at every corner and temperature.
+     - low_noise_figure at every corner and temperature (extracted:
+       5.32 dB at the slow corner at 125 C).
    * - N9
      - The switch's drain floated in high gain after power-up.
      - low
      - R_DRAIN of 15 kohm ties the drain to VSS.
      - mode bench: tone gain after power-up in both modes against S21 at
-       the trimmed code (powerup_high_error_db, powerup_low_error_db).
+       the trimmed code (extracted: within 0.24 dB in high gain and
+       0.015 dB in low gain), and the high-gain tone gain before and after
+       a low-gain interval, equal within 0.02 dB at every corner.
