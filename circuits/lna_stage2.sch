@@ -66,7 +66,7 @@ T {VDD decoupling, 1.36 pF} 720 140 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 760 230 0 0 {name=CDEC2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 760 200 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 760 260 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {R_LOAD, 229 ohm across L_D2. With the spiral's own 1.1 kohm it sets
+T {R_LOAD, 229 ohm across L_D2. With the spiral's own 1.0 kohm it sets
 190 ohm at coll3, which C_OUT and L_D2 match to 50 ohm. It carries only
 the spiral's DC drop} 920 140 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 960 230 0 0 {name=RLOAD w=2e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

@@ -252,7 +252,7 @@ and the rows' own figures from ``make test`` of that day.
      - S22 of -10 dB fails over most of the first plan's range of R_P.
      - medium
      - R_P is held at 190 ohm (R_LOAD of 229 ohm across L_D2's own
-       1.1 kohm), with C_OUT of 86 fF and L_D2 of 410 pH.
+       1.0 kohm), with C_OUT of 86 fF and L_D2 of 395 pH.
      - output_match, output_match_corners, low_output_match and
        low_output_match_corners, and gain_band at every corner
        (signoff/lna.toml).
@@ -267,7 +267,7 @@ and the rows' own figures from ``make test`` of that day.
      - The switch, not the resistor, set the step, and its drift spread
        the step over corners.
      - high
-     - The leg is R_STEP of 15.6 ohm and a 48 um switch of about 10 ohm,
+     - The leg is R_STEP of 13.9 ohm and a 48 um switch of about 10 ohm,
        and L_D1 is tuned with the off leg in place.
      - gain_step at every corner and temperature (extracted: 5.22 to
        7.99 dB, so the spread exceeds the +-1 dB budget, design notes,

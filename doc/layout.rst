@@ -125,7 +125,7 @@ below gives the outcome. Area is reported only.
      - 184.3 x 171.5
      - 31607
      - 93 devices, 18 ports
-     - S21 at 27 GHz at code 16, 18.4 dB at slow (at least 18 dB)
+     - S21 at 27 GHz at code 16, 19.0 dB at slow (at least 18 dB)
 
 Stage two's row misses its limit by design. R_LOAD lowers the stage's gain
 by about 8.7 dB (Architecture, section 10.1), and the stage alone gives
