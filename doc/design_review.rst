@@ -204,7 +204,7 @@ extracted core, unless the row names a record.
 ===============================
 
 The plan of the second release (segura-ka architecture, section 10) was
-reviewed by reading and hand calculation before any issue of it was built.
+reviewed by reading and hand calculation before any of it was built.
 Five cases were found on the first reading (N1 to N5) and four on a second
 reading of the gain step (N6 to N9). The table below gives each case with
 the run or test that now covers it. Figures marked extracted come from
