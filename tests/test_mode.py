@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from lna import bench, rf
+import touchstone
 
 CASES = Path(__file__).parent / "cases"
 
@@ -252,7 +253,7 @@ class SweptAmplifier:
 
 
 def test_band_figures_read_s22_in_the_band(tmp_path):
-    figures = bench.band_figures(SweptAmplifier(tmp_path, CASES / "output_match.s2p"), 16, (0, 31))
+    figures = bench.band_figures(SweptAmplifier(tmp_path, touchstone.folder() / "output_match.s2p"), 16, (0, 31))
 
     assert figures["s22_max_db"] == pytest.approx(-9.5, abs=1e-4)
     assert figures["s11_max_db"] == pytest.approx(-15.0, abs=1e-4)
@@ -262,4 +263,4 @@ def test_band_figures_read_s22_in_the_band(tmp_path):
 
 def test_band_figures_with_a_garbled_sweep_fail(tmp_path):
     with pytest.raises((bench.BenchError, rf.MeasurementError)):
-        bench.band_figures(SweptAmplifier(tmp_path, CASES / "garbled.s2p"), 16, (0, 31))
+        bench.band_figures(SweptAmplifier(tmp_path, touchstone.folder() / "garbled.s2p"), 16, (0, 31))

@@ -11,6 +11,7 @@ import skrf
 from scipy import constants
 
 from lna import rf, spice
+import touchstone
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
@@ -20,6 +21,8 @@ BAND      = [0.1e9, 10e9, 27e9, 50e9, 100e9]
 
 
 def case(name):
+    if name.endswith((".s1p", ".s2p")):
+        return os.path.join(touchstone.folder(), name)
     return os.path.join(CASES, name)
 
 
