@@ -204,7 +204,9 @@ given in the next table, with the corner and temperature of each extreme.
 
 The specification bounds supply power at typical only (12 mW). At the slow
 corner the trim raises the code to 22 to recover the gain, so the supply
-power reaches 11.99 mW at 125 C. No row judges the band gain in low gain.
+power reaches 11.99 mW at 125 C. In low gain the project's own rows hold
+the band gain at 12 dB or more (low_gain_band) and delta below 1
+(low_stability_delta).
 
 ``make crossings`` on 2026-12-22 (records/crossings.toml,
 doc/records/crossings.csv) ran the amplifier's testbenches on the extracted
@@ -510,10 +512,13 @@ typical and 4.0 % at fast (code 31), and settles within 2 % in 1.4 ns at
 typical.
 
 The mode testbench powers the amplifier up in high gain with the tone at
--30 dBm, then drives GL high at 2 ns into the tone and low again 3 ns
+-30 dBm, then drives GL high at 2 ns into the tone and low again 6 ns
 later, through 1 kohm with 100 ps edges. The settling time is taken from
-each GL edge until the tone gain stays within 0.2 dB of its settled value.
-It is given in the table below.
+each GL edge until the tone gain stays within 0.2 dB of the steady gain of
+the new mode. The steady low gain comes from a power-up with GL held high,
+and the steady high gain from the segment before the first edge. Each
+segment's gain is read over its last 16 cycles. The figures are given in
+the table below.
 
 .. list-table::
    :header-rows: 1
@@ -525,19 +530,26 @@ It is given in the table below.
      - Settling to high gain
    * - typical
      - 16
-     - 20.81, 14.02, 20.82 dB
-     - 0.43 ns
-     - 0.20 ns
+     - 20.81, 13.96, 20.88 dB
+     - 1.57 ns
+     - 0.39 ns
    * - slow
      - 22
-     - 20.99, 15.06, 21.01 dB
-     - 0.39 ns
+     - 20.99, 15.00, 21.07 dB
+     - 2.06 ns
      - 0.20 ns
    * - fast
      - 12
-     - 20.49, 13.08, 20.49 dB
-     - 0.43 ns
-     - 0.28 ns
+     - 20.49, 13.02, 20.55 dB
+     - 1.31 ns
+     - 0.65 ns
+
+After GL rises, the gain falls to within 0.2 dB of the steady low gain in
+about 2 ns and then approaches it with a time constant of about 2 ns. Six
+nanoseconds after each edge the gain still lies 0.07 to 0.11 dB above the
+steady gain of its mode. In a 16 ns segment at typical the low gain settled
+at 13.94 dB, 0.06 dB above the gain after a power-up in low gain (design
+notes, note 27). This history term is smaller than half a trim step.
 
 The same testbench also powers the amplifier up with GL held high. Its
 tone gain then lies within 0.015 dB of the low-gain S21 at each corner

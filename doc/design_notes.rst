@@ -435,3 +435,23 @@ corner at -40 C, because without the damper Q1's input follows the
 interstage tuning through its collector-base capacitance. L_D1 of 115 pH
 gave -4.3 dB. The match is kept and the tilt is stated in the datasheet.
 The band-gain row keeps 5.4 dB of margin at the slow corner at 125 C.
+
+27. The mode settling was read against the segment's own end
+=============================================================
+
+The first mode testbench took each segment's settled gain from its own
+last 16 cycles and read 0.43 ns of settling at worst with 3 ns segments.
+A run with a 16 ns low-gain segment at typical showed a tail: the gain fell
+from 14.10 dB 1.5 ns after the edge to 13.94 dB with a time constant of
+about 2 ns, so at the end of a 3 ns segment it was still 0.15 dB above the
+gain after a power-up in low gain (13.87 dB). A tail slower than the
+segment could therefore pass unseen. The testbench now measures the
+settling against the steady gain of each mode (a power-up with GL high for
+low gain, the segment before the first edge for high gain), and the
+segments are 6 ns long, so that the gain must stay in the 0.2 dB band over
+the second half of each. ``signoff sim signoff/lna.toml mode`` then reads
+1.3 to 2.1 ns over the three corners against the 20 ns row, and tests of
+the measurement now include a tail that settles on itself but not on the
+steady gain, which must fail. The tail itself leaves the gain 0.06 to
+0.11 dB above the steady gain of its mode 6 ns after an edge, which the
+datasheet states.

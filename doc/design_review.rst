@@ -292,4 +292,5 @@ and the rows' own figures from ``make test`` of that day.
      - mode bench: tone gain after power-up in both modes against S21 at
        the trimmed code (extracted: within 0.24 dB in high gain and
        0.015 dB in low gain), and the high-gain tone gain before and after
-       a low-gain interval, equal within 0.02 dB at every corner.
+       a 6 ns low-gain interval, within 0.09 dB at every corner (design
+       notes, note 27).

@@ -53,7 +53,7 @@ PAD_FARADS     = 40e-15
 
 # GL toggles
 EDGE_NS          = 0.1
-MODE_SEGMENTS_NS = (2.0, 3.0, 3.0)
+MODE_SEGMENTS_NS = (2.0, 6.0, 6.0)
 MODE_BAND_DB     = 0.2
 ENVELOPE_CYCLES  = 2
 SETTLED_SHARE    = 0.5
@@ -473,12 +473,14 @@ def bench_tone(amplifier):
            vbias_v=final, vbias_overshoot_pct=overshoot, vbias_settle_ns=settle)
 
 
-def mode_settling(time, values, edge_ns, end_ns, frequency=F_TRIM):
+def mode_settling(time, values, edge_ns, end_ns, frequency=F_TRIM, reference=None):
     """Settled tone amplitude before end_ns, and the time from edge_ns to within MODE_BAND_DB of it.
 
-    The envelope must stay in the band over at least SETTLED_SHARE of the
-    segment, so a segment too short for the mode change fails rather than
-    reading as settled.
+    With a reference (the mode's steady amplitude from a run of its own) the
+    band is taken about the reference, so a slow tail that is still moving
+    at the segment's end cannot read as settled. The envelope must stay in
+    the band over at least SETTLED_SHARE of the segment, so a segment too
+    short for the mode change fails rather than reading as settled.
     """
     edge, end = edge_ns * 1e-9, end_ns * 1e-9
     period = 1.0 / frequency
@@ -487,6 +489,10 @@ def mode_settling(time, values, edge_ns, end_ns, frequency=F_TRIM):
     final = tone_amplitude(time, values, frequency, FIT_CYCLES, end=end)
     if not final > 0:
         raise BenchError(f"no tone before {end_ns} ns")
+    if reference is not None:
+        if not reference > 0:
+            raise BenchError(f"steady amplitude of {reference} V")
+        final = reference
 
     ends = edge + period * np.arange(ENVELOPE_CYCLES, math.floor((end - edge) / period + 1e-6) + 1)
     envelope = np.array([tone_amplitude(time, values, frequency, ENVELOPE_CYCLES, end=stop) for stop in ends])
@@ -504,26 +510,45 @@ def mode_settling(time, values, edge_ns, end_ns, frequency=F_TRIM):
     return final, settle * 1e9
 
 
-def mode_segments(time, values, start_ns, lengths_ns):
-    """Settled amplitude of each segment, and the settling time after each edge between them."""
+def mode_segments(time, values, start_ns, lengths_ns, references=None):
+    """Settled amplitude of each segment, and the settling time after each edge between them.
+
+    references gives each segment's steady amplitude, or None to settle on
+    the segment's own end.
+    """
     bounds = start_ns + np.cumsum((0.0,) + tuple(lengths_ns))
     if time[-1] < bounds[-1] * 1e-9 - 1e-15:
         raise BenchError(f"the record ends at {time[-1] * 1e9:.3f} ns, before {bounds[-1]:.3f} ns")
+    references = [None] * len(lengths_ns) if references is None else list(references)
+    if len(references) != len(lengths_ns):
+        raise BenchError(f"{len(references)} references for {len(lengths_ns)} segments")
     amplitudes, settles = [], []
     for index in range(len(lengths_ns)):
-        final, settle = mode_settling(time, values, bounds[index], bounds[index + 1])
+        final, settle = mode_settling(time, values, bounds[index], bounds[index + 1],
+                                      reference=references[index])
         amplitudes.append(final)
         if index:
             settles.append(settle)
     return amplitudes, settles
 
 
-def mode_figures(time, values, start_ns, lengths_ns):
-    """Tone gains in high, low and high gain again, and the settling after the two GL edges."""
+def mode_figures(time, values, start_ns, lengths_ns, low_steady=None):
+    """Tone gains in high, low and high gain again, and the settling after the two GL edges.
+
+    The first segment follows power-up in high gain, so its settled tone is
+    the high-gain reference of the third. low_steady is the low-gain tone
+    amplitude after a power-up in low gain, the reference of the second.
+    """
     if len(lengths_ns) != 3:
         raise BenchError(f"the mode change needs three segments, not {len(lengths_ns)}")
-    amplitudes, settles = mode_segments(time, values, start_ns, lengths_ns)
-    before, during, after = (gain_db(amplitude) for amplitude in amplitudes)
+    first_end = (start_ns + lengths_ns[0]) * 1e-9
+    high_steady = tone_amplitude(time, values, F_TRIM, FIT_CYCLES, end=first_end)
+    amplitudes, settles = mode_segments(time, values, start_ns, lengths_ns,
+                                        references=(None, low_steady, high_steady))
+    before = gain_db(high_steady)
+    during = gain_db(tone_amplitude(time, values, F_TRIM, FIT_CYCLES, end=first_end + lengths_ns[1] * 1e-9))
+    after = gain_db(tone_amplitude(time, values, F_TRIM, FIT_CYCLES,
+                                   end=first_end + (lengths_ns[1] + lengths_ns[2]) * 1e-9))
     return {"gain_high_db": before, "gain_low_db": during, "gain_high_again_db": after,
             "settle_low_ns": settles[0], "settle_high_ns": settles[1], "settle_max_ns": max(settles)}
 
@@ -534,18 +559,20 @@ def bench_mode(amplifier):
     code = result.code
     low = Amplifier(c, top=amplifier.top, gl=1)
 
+    # Power-up in low gain, the steady low-gain tone
+    columns = low.powerup(code, c.temp, c.vdd, c.vdd1, tone=True)
+    settled_bias(columns)
+    low_steady = tone_amplitude(columns["scale"], columns["v(rfout)"], F_TRIM, FIT_CYCLES)
+    powerup_low = gain_db(low_steady)
+
     # GL toggled during the tone
     toggles = SETTLE_NS + np.cumsum(MODE_SEGMENTS_NS[:-1])
     columns = amplifier.powerup(code, c.temp, c.vdd, c.vdd1, tone=True, tone_ns=sum(MODE_SEGMENTS_NS),
                                 toggles_ns=tuple(float(at) for at in toggles))
     settled_bias(columns)
-    figures = mode_figures(columns["scale"], columns["v(rfout)"], SETTLE_NS, MODE_SEGMENTS_NS)
+    figures = mode_figures(columns["scale"], columns["v(rfout)"], SETTLE_NS, MODE_SEGMENTS_NS,
+                           low_steady=low_steady)
     before = figures["gain_high_db"]
-
-    # Power-up in low gain
-    columns = low.powerup(code, c.temp, c.vdd, c.vdd1, tone=True)
-    settled_bias(columns)
-    powerup_low = gain_db(tone_amplitude(columns["scale"], columns["v(rfout)"], F_TRIM, FIT_CYCLES))
 
     s21_high = amplifier.s21_db(code, c.temp, c.vdd, c.vdd1)
     s21_low = low.s21_db(code, c.temp, c.vdd, c.vdd1)

@@ -264,3 +264,39 @@ def test_band_figures_read_s22_in_the_band(tmp_path):
 def test_band_figures_with_a_garbled_sweep_fail(tmp_path):
     with pytest.raises((bench.BenchError, rf.MeasurementError)):
         bench.band_figures(SweptAmplifier(tmp_path, touchstone.folder() / "garbled.s2p"), 16, (0, 31))
+
+
+# ----------------------------------------------------------------------------
+# Settling against the steady gain of each mode
+# ----------------------------------------------------------------------------
+
+def test_reference_gives_the_same_time_when_the_segment_has_settled():
+    time, wave = stepped_tone(0.3, 0.15)
+    figures = bench.mode_figures(time, wave, 300.0, SEGMENTS_NS, low_steady=LOW_VOLTS)
+    assert figures["settle_low_ns"] == pytest.approx(expected_down_ns(0.3), abs=0.03)
+    assert figures["settle_high_ns"] == pytest.approx(expected_up_ns(0.15), abs=0.03)
+
+
+def test_slow_tail_off_the_steady_gain_fails():
+    # Settles on itself within the segment, but 0.35 dB above the steady low gain
+    time, wave = stepped_tone(0.3, 0.15)
+    down, up = (300 + np.cumsum(SEGMENTS_NS[:2])) * 1e-9
+    inside = (time >= down) & (time < up)
+    wave[inside] = 0.05 + (wave[inside] - 0.05) * 10 ** (0.35 / 20)
+    bench.mode_figures(time, wave, 300.0, SEGMENTS_NS)
+    with pytest.raises(bench.BenchError):
+        bench.mode_figures(time, wave, 300.0, SEGMENTS_NS, low_steady=LOW_VOLTS)
+
+
+def test_reference_moves_the_settling_time_both_ways():
+    time, wave = stepped_tone(0.3, 0.15)
+    nearer = bench.mode_figures(time, wave, 300.0, SEGMENTS_NS, low_steady=LOW_VOLTS * 10 ** (0.15 / 20))
+    farther = bench.mode_figures(time, wave, 300.0, SEGMENTS_NS, low_steady=LOW_VOLTS * 10 ** (-0.15 / 20))
+    assert nearer["settle_low_ns"] < expected_down_ns(0.3) < farther["settle_low_ns"]
+
+
+@pytest.mark.parametrize("reference", [0.0, -0.1, float("nan")])
+def test_garbled_reference_fails(reference):
+    time, wave = stepped_tone(0.3, 0.15)
+    with pytest.raises(bench.BenchError):
+        bench.mode_figures(time, wave, 300.0, SEGMENTS_NS, low_steady=reference)

@@ -44,11 +44,13 @@ The figures below come from `make test` on 2026-12-22, that is `signoff run sign
 | Supply power | 8.10 mW | | at most 12 mW (typical) | amp |
 | Gain step, high less low gain S21 at 27 GHz | 6.76 dB | 5.22 dB (slow, 125 C) to 7.99 dB (fast, -40 C) | 5 to 9 dB (own row) | low |
 | S21 at 27 GHz, low gain | 13.86 dB | | | low |
+| S21 over 25 to 29 GHz, least, low gain | 12.9 dB | 12.1 dB (fast, 125 C) | at least 12 dB (own row) | low |
 | S11 over 25 to 29 GHz, greatest, low gain | -13.6 dB | -10.3 dB (fast, -40 C) | at most -7 dB (own row) | low |
 | S22 over 25 to 29 GHz, greatest, low gain | -14.4 dB | -14.0 dB (typical, 125 C), -10.1 dB (fast, -40 C) | at most -10 dB at typical, -9 dB at slow and fast (own rows) | low |
 | Noise figure at 27 GHz, low gain | 4.20 dB | 5.32 dB (slow, 125 C) | at most 5.5 dB (own row) | low |
 | Least K, codes 0, 31 and trimmed, low gain | 60.8 | 53.6 (slow, 125 C) | above 1 (own row) | low |
-| Settling after a GL edge, to 0.2 dB | 0.43 ns | 0.43 ns | at most 20 ns (own row) | mode |
+| Greatest delta, same, low gain | 0.9986 | 0.9989 (fast, 125 C) | below 1 (own row) | low |
+| Settling after a GL edge, to 0.2 dB of the steady gain | 1.57 ns | 2.06 ns (slow) | at most 20 ns (own row) | mode |
 | S21 drift, -40 to 125 C at fixed code | 1.36 dB | 1.61 dB (slow) | at most 3.0 dB (stretch 1.5 dB) | drift |
 | DAC least step (nominal, then 30 mismatch samples) | 0.99 LSB | 0.91 LSB (slow) | above 0 LSB | dac |
 | Model against transistors, S21 at 27 GHz, code 16 | 0.043 dB | 0.043 dB (typical) | at most 0.5 dB | model |
