@@ -38,7 +38,7 @@ def main(argv):
         key, separator, value = word.partition("=")
         if not separator:
             raise SystemExit(f"parameter {word} has no value")
-        parameters[key] = value
+        parameters[key] = int(value) if value.isdigit() else value
     write(argv[0], argv[1], parameters)
 
 

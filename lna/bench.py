@@ -165,9 +165,18 @@ def pacing(start_ns, length_ns, pace_ps=PACE_PS):
     return [f"vpace pace 0 pwl(0 0 {corners})", "rpace pace 0 1k"]
 
 
-def deck(conditions, title, body, temp, vdd, vdd1, control, flat=False, top=TOP_LEVEL):
-    amplifier = top_level(top) if flat else [f'.include "{top}"',
-                                          "xlna rfin rfout iref d0 d1 d2 d3 d4 gl vdd1 vdd 0 lna"]
+def deck(conditions, title, body, temp, vdd, vdd1, control, flat=False, top=TOP_LEVEL, cell="lna", after=()):
+    """A whole deck around the amplifier, placed as xlna.
+
+    top is the file that defines cell, or None where the sign-off netlist
+    does. Lines of after follow the amplifier, at the top level, where
+    coupling elements can name the inductors inside it.
+    """
+    if flat:
+        amplifier = top_level(top)
+    else:
+        amplifier = ([f'.include "{top}"'] if top else []) + [
+            f"xlna rfin rfout iref d0 d1 d2 d3 d4 gl vdd1 vdd 0 {cell}", *after]
     lines = [f"* segura-ka {title}",
              f'.include "{conditions.header}"',
              f'.include "{conditions.netlist}"',
@@ -237,14 +246,24 @@ def top_level(path=TOP_LEVEL):
 class Amplifier:
     """The whole amplifier in one mode: gl = 0 is high gain, 1 is low gain."""
 
-    def __init__(self, conditions, top=TOP_LEVEL, gl=0):
+    def __init__(self, conditions, top=TOP_LEVEL, gl=0, cell="lna", after=()):
         if gl not in (0, 1):
             raise BenchError(f"GL must be 0 or 1, not {gl}")
         self.conditions = conditions
         self.top = top
+        self.cell = cell
+        self.after = tuple(after)
         self.gl = gl
         self.runs = 0
         self.gains = {}
+
+    @property
+    def placement(self):
+        return {"top": self.top, "cell": self.cell, "after": self.after}
+
+    def mode(self, gl):
+        """The same amplifier in the other mode."""
+        return Amplifier(self.conditions, top=self.top, gl=gl, cell=self.cell, after=self.after)
 
     @property
     def tag(self):
@@ -270,7 +289,7 @@ class Amplifier:
     def _s21_db(self, code, temp, vdd, vdd1):
         body = self.static(code, temp, vdd, vdd1) + ports("sp")
         control = [f"sp lin 1 {F_TRIM} {F_TRIM}", "let s21_27 = db(s_2_1)", "print s21_27"]
-        text = deck(self.conditions, f"S21 at code {code}", body, temp, vdd, vdd1, control, top=self.top)
+        text = deck(self.conditions, f"S21 at code {code}", body, temp, vdd, vdd1, control, **self.placement)
         return self._run("s21", text, require=["s21_27"]).values["s21_27"]
 
     def sweep(self, code, temp, vdd, vdd1):
@@ -278,7 +297,7 @@ class Amplifier:
         body = self.static(code, temp, vdd, vdd1) + ports("sp")
         control = [f"sp lin {SWEEP_POINTS} {F_STABILITY[0]} {F_STABILITY[1]}",
                    "let Rbase = 50", f"wrs2p {name}"]
-        text = deck(self.conditions, f"S parameters at code {code}", body, temp, vdd, vdd1, control, top=self.top)
+        text = deck(self.conditions, f"S parameters at code {code}", body, temp, vdd, vdd1, control, **self.placement)
         self._run("sweep", text)
         return rf.read_touchstone(os.path.join(self.conditions.folder, name), min_points=SWEEP_POINTS)
 
@@ -286,7 +305,7 @@ class Amplifier:
         body = self.static(code, temp, vdd, vdd1) + ports("noise")
         control = [f"noise v(rfout) vin lin 1 {F_TRIM} {F_TRIM}", "setplot noise1",
                    "let inoise_27 = inoise_spectrum", "print inoise_27"]
-        text = deck(self.conditions, f"noise at code {code}", body, temp, vdd, vdd1, control, top=self.top)
+        text = deck(self.conditions, f"noise at code {code}", body, temp, vdd, vdd1, control, **self.placement)
         density = self._run("noise", text, require=["inoise_27"]).values["inoise_27"]
         return rf.noise_figure_db(density, 50.0, temp)
 
@@ -303,7 +322,7 @@ class Amplifier:
         control = ["save " + " ".join(probes),
                    f"tran {STEP_PS}p {stop}n 0 {MAX_STEP_NS}n",
                    f"wrdata {name} " + " ".join(probes)]
-        text = deck(self.conditions, f"power-up at code {code}", body, temp, vdd, vdd1, control, top=self.top)
+        text = deck(self.conditions, f"power-up at code {code}", body, temp, vdd, vdd1, control, **self.placement)
         self._run("powerup", text, from_operating_point=False)
         columns = rf.read_columns(os.path.join(self.conditions.folder, name), probes, min_rows=100)
         return columns
@@ -393,7 +412,7 @@ def bench_amp(amplifier):
 def bench_low(amplifier):
     c = amplifier.conditions
     result = amplifier.trim()
-    low = Amplifier(c, top=amplifier.top, gl=1)
+    low = amplifier.mode(1)
     figures = band_figures(low, result.code, LOW_STABILITY_CODES)
     high_db = amplifier.s21_db(result.code, c.temp, c.vdd, c.vdd1)
     low_db = low.s21_db(result.code, c.temp, c.vdd, c.vdd1)
@@ -557,7 +576,7 @@ def bench_mode(amplifier):
     c = amplifier.conditions
     result = amplifier.trim()
     code = result.code
-    low = Amplifier(c, top=amplifier.top, gl=1)
+    low = amplifier.mode(1)
 
     # Power-up in low gain, the steady low-gain tone
     columns = low.powerup(code, c.temp, c.vdd, c.vdd1, tone=True)
