@@ -118,8 +118,10 @@ $(BUILD)/extract/lna_macro.spice: $(BUILD)/extract/lna_macro_top.spice $(BUILD)/
 	cat $(BUILD)/extract/lna_macro_top.spice $(BUILD)/circuits/spirals.spice \
 	    $(BUILD)/extracted/lna_core.spice > $@
 
-layout-plot: $(BUILD)/layout/lna_core.gds
-	$(KLAYOUT_PYTHON) tools/plot_layout.py $< doc/plots/lna_core_layout.png
+layout-plot: $(BUILD)/layout/lna_core.gds $(BUILD)/layout/lna_macro.gds
+	$(KLAYOUT_PYTHON) tools/plot_layout.py $(BUILD)/layout/lna_core.gds doc/plots/lna_core_layout.png
+	$(KLAYOUT_PYTHON) tools/plot_layout.py $(BUILD)/layout/lna_macro.gds doc/plots/lna_macro_layout.png \
+	    --cell lna_macro --scale 50 --width 900 --height 600
 
 # ----------------------------------------------------------------------------
 # Benches

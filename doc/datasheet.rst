@@ -218,7 +218,7 @@ greatest S11 -8.67 dB, the worst trim error 0.22 dB and the greatest VBIAS
 overshoot 9.7 %, all with ff transistors and wcs passives. The greatest
 noise figure was 2.93 dB in high gain and 4.93 dB in low gain (ff, hot and
 low), and the step ran from 6.15 to 7.32 dB. Stage two's own gain row
-misses there as it does at the corners (section 13).
+misses there as it does at the corners (section 14).
 
 The plan of the second release (segura-ka architecture, section 10.6) set
 the budgets in the next table. Each is given with the figure that was
@@ -464,38 +464,40 @@ emit, coll and coll3). The threshold is the k at which the least K reaches
      - Threshold, positive k
      - Threshold, negative k
      - Least K at the largest k run
-     - Allowed computed k of the drawn macro
+     - Allowed Neumann k of the drawn macro
    * - L_IN with L_D2
      - beyond +0.005
      - -0.0037 (fast, -40 C, high gain)
      - 1.25 at +0.005 (fast, -40 C)
-     - -0.0012 to +0.0017
+     - -0.00074 to +0.001
    * - L_S1 with L_D2
      - beyond +0.005
      - beyond -0.005
      - 2.41 at -0.005 (fast, -40 C)
-     - +-0.0017
+     - +-0.001
    * - L_D1 with L_D2
      - beyond +0.005
      - beyond -0.005
      - 3.13 at -0.005 (fast, -40 C)
-     - +-0.0017
+     - +-0.001
    * - Pairs among L_IN, L_S1 and L_D1
      - beyond +0.01
      - beyond -0.01
      - 11.48 (L_IN with L_D1 at +0.01, fast, -40 C)
-     - +-0.0033
+     - +-0.002
 
 The thresholds are all set in high gain. In low gain the least K at a k of
 -0.005 between L_IN and L_D2 is still 2.65. The threshold of L_IN with L_D2
 was -0.0008 on the first release.
 
-The spirals must be placed so that the computed k of each pair stays within
-a third of the threshold of that pair and sign, which gives the last column
-of the table. Where K stayed above 1 at the largest k run, that k stands in
-for the threshold. The drawn macro is to take its spacing and winding sense
-from this rule. Its spirals are not drawn yet, so their coupling has not
-been computed, and the case stays open (section 13).
+The spirals are placed so that the k of each pair from a Neumann sum over
+the drawn spirals stays within a fifth of the threshold of that pair and
+sign. A fifth rather than a third is taken because the core's ground mesh
+can raise the magnitude of k by up to 1.7 times at 27 GHz, which a
+magnetostatic sum cannot see. Where K stayed above 1 at the largest k run,
+that k stands in for the threshold, which gives the last column of the
+table. The drawn macro holds every pair within 0.115 of its threshold
+(section 13).
 
 8. Power-up and mode change
 ===========================
@@ -704,7 +706,7 @@ All S21 figures are at 27 GHz. The specification allows 0.5 dB on the
 high-gain S21. The S parameters that the cut between the stages drops are
 -89.6 dB or less, because VBIAS is bypassed. Of the two planted faults
 aimed at this row, gl_on_d4 is caught and stage_one_on_vdd is not
-(section 13).
+(section 14).
 
 The model carries the trimmed-gain population (``make population`` on
 2026-12-22, records/population.toml, doc/records/population.csv), in high
@@ -784,7 +786,282 @@ estimates, which stand in circuits/lna.spice beside the inductors.
 
 .. include:: routes.rst
 
-13. Not checked and open
+13. Drawn macro
+===============
+
+lna_macro is lna_core with its four spirals drawn around it, each the kit's
+inductor2 PCell read without change, and joined to the core pins by short
+top-metal leads. L_IN lies west of stage one, L_D1 north of it, L_S1 under
+it and L_D2 east of stage two. Each spiral's keep-out (the PCell's inductor
+marker, 30 um beyond the outer turn) is clear of every other spiral and of
+the core's shapes, and no metal loop surrounds a spiral. The macro measures
+429.3 um by 277.7 um (119206 um², reported only). The picture below names
+each cell and carries a 50 um scale bar.
+
+.. image:: plots/lna_macro_layout.png
+   :width: 640
+
+The emitter pins of stage one lie next to the VBIAS column and the DAC's
+GL strap, which leave no room for a keep-out right under them. L_S1
+therefore sits 30 um west of its pins, and its two leads run east to them
+as a pair 4.1 um apart, which adds 22.4 pH. RFIN and RFOUT are reached
+through corridors of 8 um between the core's edge and the keep-outs of
+L_IN and L_D2. The macro's pins are the core's own pins, and the reference
+plane of every figure is there, where the specification's 40 fF pad port
+is. The feed lines from the pads are the integrator's.
+
+13.1 Pins and views
+-------------------
+
+The macro's pins are listed in the table below, with the layer that each
+is drawn on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Place
+   * - RFIN
+     - TopMetal1
+     - west edge of the core, in the corridor beside L_IN
+   * - RFOUT
+     - TopMetal2
+     - east edge of the core, in the corridor beside L_D2
+   * - IREF, D4..D0
+     - Metal2
+     - south edge of the core, under the DAC
+   * - GL
+     - Metal3
+     - south edge of the core, west of the DAC
+   * - VDD1
+     - TopMetal1
+     - the lead of L_D1 at the core pin, north of stage one
+   * - VDD
+     - TopMetal2
+     - the lead of L_D2 at the core pin, east of stage two
+   * - VSS
+     - TopMetal1, Metal1
+     - the return lead of L_S1, and stage two's south rail
+
+Magic writes the LEF abstracts of lna_core and lna_macro (``make
+abstracts``), each with every pin on its own net's metal and the rest of
+each routing layer as an obstruction, and the sign-off tool's lef check
+passes on both. The LEF blocks the corridors, so the feed lines of RFIN and
+RFOUT are routed by hand.
+
+13.2 Spiral model
+-----------------
+
+The kit has no inductor model, so circuits/spiral.spice stands for the
+inductor2 PCell with its drawn width, spacing, inner diameter and turns.
+Its inductance is the current-sheet expression for an octagonal spiral
+(S. S. Mohan et al., "Simple accurate expressions for planar spiral
+inductances", IEEE Journal of Solid-State Circuits, 1999) plus the PCell's
+own 30 um lead pair. Its series resistance is TopMetal2 with the current in
+one skin depth at 27 GHz, but never less than the value for a Q of 15, so
+that no figure rests on a better spiral than the specification assumes.
+Its capacitance to the substrate is the kit's TopMetal2 area capacitance
+over the trace and its fringe capacitance along the edges of the footprint,
+half at each end. Edges that face a neighbouring turn or lead 2.1 um away
+are screened by it and are left out, which is an estimate.
+
+lna/spirals.py reads the drawn spirals from the built GDS and writes, at
+build time, build/circuits/spirals.spice and build/circuits/coupling.spice.
+The leads that the macro draws outside each PCell are estimated as straight
+bars with their mutual inductance, and the core's own route estimates at
+the same pins (circuits/routes.spice) are put in series, as in the top
+level. The table below gives each spiral as drawn, from ``make test`` on
+2026-12-22. L is from the model and the lead estimate (model), and the
+error is against the inductor of circuits/lna.spice, which must be within
+3 %. R and C are the model's at 27 GHz, without the leads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spiral
+     - Turns, width, spacing, inner diameter (um)
+     - Outer diameter, keep-out (um)
+     - L of the spiral, of the macro's leads (pH)
+     - L between the core pins, error
+     - R, Q at 27 GHz
+     - C to substrate, each end
+   * - L_IN
+     - 2, 2, 2.1, 44
+     - 56.2, 116.2
+     - 411.3, 2.8
+     - 414.1 pH, -1.4 %
+     - 4.65 ohm, 15
+     - 7.4 fF
+   * - L_S1
+     - 1, 2, 2.1, 17.5
+     - 21.5, 81.5
+     - 56.3, 22.4
+     - 78.8 pH, +1.0 %
+     - 0.95 ohm, 10
+     - 3.4 fF
+   * - L_D1
+     - 1, 2, 2.1, 41.4
+     - 45.4, 105.4
+     - 129.6, 4.6
+     - 134.2 pH, -2.7 %
+     - 1.56 ohm, 14
+     - 6.1 fF
+   * - L_D2
+     - 2, 2, 2.1, 40.55
+     - 52.75, 112.75
+     - 375.2, 8.3
+     - 383.5 pH, -2.9 %
+     - 4.24 ohm, 15
+     - 6.9 fF
+
+The capacitance of the spirals detunes the nodes that the lumped design
+tunes. L_D2 and L_D1 are therefore drawn near the low end of the 3 %
+window, which re-centres the output and interstage networks (design notes,
+note 30). L_S1 and L_D1 are small single turns whose skin resistance
+exceeds the floor, so their Q is 10 and 14, below the specification's 15.
+
+13.3 Coupling
+-------------
+
+Each spiral's path runs from its core pin through its lead, the PCell's
+lead, the turns and the underpass, and back out, and is closed by a
+straight strip across its two core pins, because a magnetostatic current
+must be closed and an open port of 7 to 23 um can change k by 65 to 155 %
+or flip its sign. The mutual inductance of each pair is a Neumann sum over
+1 um pieces of the closed centre lines (the method of H. M. Greenhouse,
+"Design of planar rectangular microelectronic inductors", IEEE Transactions
+on Parts, Hybrids, and Packaging, 1974). The sign of k follows each
+spiral's LA pin, the first node of its black box in the macro's netlist,
+with every rotation and mirror of the drawn cell applied. The table below
+gives k in the convention of the coupling record (section 7) against its
+threshold, from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - M (fH)
+     - k
+     - Threshold at that sign
+     - Share of the threshold
+   * - L_IN with L_S1
+     - -224.8
+     - -0.00115
+     - -0.01
+     - 0.115
+   * - L_IN with L_D1
+     - -192.7
+     - -0.00074
+     - -0.01
+     - 0.074
+   * - L_IN with L_D2
+     - -58.8
+     - -0.00014
+     - -0.0037
+     - 0.038
+   * - L_S1 with L_D1
+     - -66.9
+     - -0.00060
+     - -0.01
+     - 0.060
+   * - L_S1 with L_D2
+     - -29.0
+     - -0.00016
+     - -0.005
+     - 0.032
+   * - L_D1 with L_D2
+     - -92.6
+     - -0.00039
+     - -0.005
+     - 0.078
+
+Every k is negative, and the largest share is 0.115, within the fifth that
+the placement rule allows. With the ground mesh's factor of 1.7 the largest
+share would be 0.20.
+
+13.4 Characteristics of the macro
+---------------------------------
+
+signoff/lna_macro.toml judges the macro on its own rows, at the three
+corners and at -40, 27 and 125 C, in both modes. The core is the sign-off
+tool's extraction, the spirals are the model of section 13.2 with the
+coupling of section 13.3, and the code is trimmed in high gain at 27 C, as
+in production. The limits are the specification's, and those of the core's
+own S22 rows. The table below gives the results from ``make test`` on
+2026-12-22 (extracted core, spirals from the model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical, 27 C
+     - Worst
+     - Limit
+   * - S21 over 25 to 29 GHz, least, high gain
+     - 18.48 dB
+     - 17.25 dB (slow, 125 C)
+     - at least 12 dB
+   * - S11 over 25 to 29 GHz, greatest, high gain
+     - -10.73 dB
+     - -10.02 dB (slow, -40 C)
+     - at most -7 dB
+   * - S22 over 25 to 29 GHz, greatest, high gain
+     - -11.15 dB
+     - -10.67 dB (typical, 125 C), -9.00 dB (slow, 125 C)
+     - at most -10 dB at typical, -9 dB at slow and fast
+   * - Noise figure at 27 GHz, high gain
+     - 2.52 dB
+     - 3.48 dB (slow, 125 C)
+     - at most 5.0 dB
+   * - Least K, 0.1 to 100 GHz, high gain
+     - 10.44
+     - 8.22 (fast, -40 C)
+     - above 1
+   * - S21 over 25 to 29 GHz, least, low gain
+     - 12.69 dB
+     - 12.07 dB (fast, 125 C)
+     - at least 12 dB
+   * - S11 over 25 to 29 GHz, greatest, low gain
+     - -12.30 dB
+     - -9.35 dB (fast, -40 C)
+     - at most -7 dB
+   * - S22 over 25 to 29 GHz, greatest, low gain
+     - -11.44 dB
+     - -10.92 dB (typical, 125 C), -9.10 dB (slow, 125 C)
+     - at most -10 dB at typical, -9 dB at slow and fast
+   * - Noise figure at 27 GHz, low gain
+     - 4.40 dB
+     - 5.45 dB (slow, 125 C)
+     - at most 5.5 dB
+   * - Least K, 0.1 to 100 GHz, low gain
+     - 57.4
+     - 45.1 (fast, -40 C)
+     - above 1
+
+Every row is met, but three with little margin: S22 at the slow corner at
+125 C in high gain (-9.00 dB against -9 dB), the low-gain band gain at the
+fast corner at 125 C (12.07 dB against 12 dB) and the low-gain noise
+figure at the slow corner at 125 C (5.45 dB against 5.5 dB). The trimmed
+code is 17 at typical, one above the core's 16, because the drawn spirals
+give about 0.4 dB less S21 at 27 GHz at a given code (20.53 dB at code 17
+and 20.87 dB at code 18, against the core's G_NOM of 20.624 dB at code 16).
+
+13.5 Extraction and checks
+--------------------------
+
+Magic extracts a spiral flat as one net, which shorts its two ports. The
+macro's own extraction (``make extract``) therefore draws each spiral and
+the core as black boxes of the pins of their LEF abstracts, extracts the
+top level with the leads' wiring capacitance, and adds the spiral models
+and the sign-off tool's own extraction of the core. The sign-off tool's
+pex check matches this netlist with the schematic (circuits/lna_macro.sch),
+drawn spiral parameters included. Its LVS check extracts the macro with the
+kit's KLayout deck, which knows the inductor2 device, and matches it with
+the schematic. The macro is DRC clean in the kit's deck. ``signoff run
+signoff/lna_macro.toml`` ends in SIGNOFF PASS.
+
+14. Not checked and open
 ========================
 
 The following were not checked, or were checked by estimate only.
@@ -793,9 +1070,14 @@ The following were not checked, or were checked by estimate only.
   estimated from the drawn length and width (section 12).
 * ngspice has no periodic noise analysis. The noise figure comes from
   .noise at the operating point.
-* The inductors are lumped Q = 15 models outside the core, without their
-  own capacitance or substrate loss, and their coupling is covered by the
-  coupling record only.
+* The specification's rows are judged with lumped Q = 15 inductors outside
+  the core, without their own capacitance or substrate loss. The drawn
+  macro (section 13) is judged with the spirals' expressions and a
+  magnetostatic Neumann sum, not a field solve, so the eddy currents of the
+  core's ground mesh and the substrate loss are left out, the first allowed
+  for by the factor of five on k.
+* The feed lines from the pads to RFIN and RFOUT, and the supply
+  decoupling at VDD1 and VDD, are the integrator's and are not simulated.
 * The R_FEED1 sweep was run on the first release's schematic, before the
   layout, and not again (section 7).
 * Compression and the intercept were run at typical only, and the
@@ -808,8 +1090,8 @@ The following were not checked, or were checked by estimate only.
 In ``make test``, ``signoff run signoff/lna.toml`` ends in SIGNOFF OPEN,
 not PASS, and so does ``signoff run signoff/lna_stage2.toml``. Each failure
 of the two runs is on the pending list (signoff/pending), and the other
-configurations end in SIGNOFF PASS. The open items are given in the table
-below.
+configurations, signoff/lna_macro.toml among them, end in SIGNOFF PASS. The
+open items are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -829,12 +1111,13 @@ below.
        for the first release's output tank, and R_LOAD lowers the stage's
        gain by design (design notes, note 24).
    * - Coupling of the spirals
-     - The thresholds of section 7 are measured, but the coupling of the
-       real spirals is not computed until the macro is drawn.
+     - A k of 0.01 on a pair with L_D2, the first release's target, stays
+       out of reach. The drawn macro instead keeps every Neumann k within
+       0.115 of its measured threshold (section 13.3).
+   * - Field solve of the drawn spirals
+     - Not built (segura-ka architecture, section 10.7).
    * - Temperature-tracking code
      - Not built (segura-ka architecture, section 10.5).
-   * - Drawn macro with its spirals, and its LEF
-     - Not built (segura-ka architecture, section 10.4).
 
 The planted faults of signoff/lna.toml and their outcome are given in the
 table below.

@@ -455,3 +455,84 @@ the measurement now include a tail that settles on itself but not on the
 steady gain, which must fail. The tail itself leaves the gain 0.06 to
 0.11 dB above the steady gain of its mode 6 ns after an edge, which the
 datasheet states.
+
+28. Magic's own abstracts of the spirals did not connect
+=========================================================
+
+The macro's extraction first read the LEF abstracts of the spirals and the
+core with Magic's ``lef read`` before the macro's GDS. Every black-box call
+came out with nets of its own (``Xlin lin/LA lin/LB spiral_lin``). Magic
+had moved each cell by the ORIGIN of its abstract, and it drew no paint
+for the TopMetal2 pins of the one-turn spirals. A first fix set the ORIGIN
+to zero in copies of the abstracts, which joined the two-turn spirals but
+not the others. layout/black_boxes.py now draws each black box from the
+pins of its abstract, as plain Magic paint with a port label, and every
+call is joined. A second slip wrote the spirals' abstracts without pins,
+because the Makefile's pattern rule for abstracts also matched the spirals
+and ran over the ones that the layout script writes with their ports. The
+rule now names lna_core and lna_macro alone.
+
+29. The macro was first simulated without its leads and routes
+===============================================================
+
+The first run of the macro (``signoff sim signoff/lna_macro.toml high``)
+read a least K of -1.66 at 19.4 GHz at the fast corner at -40 C, and S11 of
+-3.8 dB. The spiral model then held the spirals alone, so L_S1, drawn at
+57.7 pH to leave room for its 35 um lead pair, gave the emitter 20 pH less
+than the top level's 78 pH, and stage one fell below the L_D1 resonance
+into the unstable region of note 1. With the leads' estimate added, K was
+8.5, but S11 was still -5.6 dB there, because the core's own route
+estimates of circuits/routes.spice (40.3 pH on the base route, 12.6 pH on
+the collector route) stand beside the inductors in the top level and were
+missing beside the spirals. Each spiral's element now holds the spiral,
+the macro's leads and the core's routes at its pins, and S11 is -10.0 dB
+at worst.
+
+30. The spirals' capacitance detuned the output
+================================================
+
+The model puts the spiral's capacitance to the substrate at its two ends,
+so L_D2 loads coll3 where the lumped inductor does not. The attempts are
+given in the table below, from ``signoff run signoff/lna_macro.toml`` or a
+scratch run of the same netlist with one lead changed, on the high-gain S22
+over the band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - S22, typical
+     - S22, slow at 125 C
+   * - Fringe on every edge of the trace, L_D2 397 pH, L_D1 136 pH
+     - -7.7 dB
+     - -6.5 dB
+   * - Fringe on the footprint's edges only, L_D2 386 pH
+     - -9.5 dB
+     - -8.5 dB
+   * - L_D2 382 pH and L_D1 134 pH, the low ends of the 3 % window (scratch)
+     - not run
+     - -8.8 dB
+   * - Corridors of 8 um, LB of L_D2 in line with coll3, L_D2 383.5 pH and
+       L_D1 134.2 pH
+     - -11.2 dB
+     - -9.0 dB
+
+The second line is a change of the estimate, not of the design. Turns and
+leads 2.1 um apart screen each other's fringe, so the fringe is now taken
+along the footprint's outer and inner edges only, which halves it for a
+two-turn spiral. The last line meets the row of -9 dB at the slow corner,
+with no margin, and is the drawn macro. The low-gain band gain (12.07 dB
+at the fast corner at 125 C) and noise figure (5.45 dB at the slow corner
+at 125 C) are met with little margin too.
+
+31. The spirals' wrappers were defined twice
+=============================================
+
+The sign-off tool refuses an ideal inductor in an extraction, so the
+leads' estimate went into the spiral model as its parameters lead and
+rlead, in the wrapper of each drawn cell. These wrappers first stood both
+in the configuration's SPICE include and in the extracted netlist, and
+scratch runs with a changed lead read exactly the old figures. The tool
+writes its includes ahead of the netlist, and ngspice keeps the first
+definition of a subcircuit. The wrappers are now in the extracted netlist
+only, and the include holds the model alone.

@@ -13,6 +13,7 @@ MACRO = re.compile(r"^\s*MACRO\s+(\S+)")
 PIN   = re.compile(r"^\s*PIN\s+(\S+)")
 LAYER = re.compile(r"^\s*LAYER\s+(\S+)\s*;")
 RECT  = re.compile(r"^\s*RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;")
+SHAPE = re.compile(r"^\s*(RECT|POLYGON|PATH|VIA)\b")
 END   = re.compile(r"^\s*END\s+(\S+)")
 
 
@@ -31,6 +32,8 @@ def pins(path):
                 layer = LAYERS[match.group(1)]
             elif pin and layer and (match := RECT.match(line)):
                 found.append((pin, layer, *(float(value) for value in match.groups())))
+            elif pin and SHAPE.match(line):
+                raise SystemExit(f"{path}: pin {pin} has a shape other than a plain RECT: {line.strip()}")
             elif pin and (match := END.match(line)) and match.group(1) == pin:
                 pin, layer = None, None
     if macro is None or not found:

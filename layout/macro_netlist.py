@@ -79,6 +79,8 @@ def convert(magic_path, core_schematic, top="lna_macro", core="lna_core"):
                 nets.append(SUBSTRATE)
             out.append(" ".join([words[0].lower()] + nets + [cell]))
         elif words[0][0] in "Cc":
+            if len(words) != 4:
+                raise SystemExit(f"{magic_path}: capacitor line {' '.join(words)}")
             ends = node(words[1]), node(words[2])
             if ends[0] != ends[1]:
                 out.append(" ".join([words[0], *ends, words[3]]))

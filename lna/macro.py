@@ -60,7 +60,7 @@ def spiral_figures(path=SPIRALS):
         for row in pairs:
             figures[f"k_{row['name']}"] = float(row["k_record"])
             figures[f"ratio_{row['name']}"] = float(row["ratio"])
-    except ValueError as error:
+    except (ValueError, TypeError) as error:
         raise bench.BenchError(f"{path}: {error}") from None
     figures["l_error_max_pct"] = max(abs(float(row["l_error_pct"])) for row in spirals)
     figures["ratio_max"] = max(float(row["ratio"]) for row in pairs)
@@ -87,6 +87,8 @@ def same_spirals(text, path=SPIRALS):
     The figures of the spirals bench come from build/circuits/spirals.csv,
     which must describe the spirals that the simulated netlist holds.
     """
+    if not Path(path).is_file():
+        raise bench.BenchError(f"no {path}: run make spirals")
     with open(path, newline="") as handle:
         rows = {row["name"]: row for row in csv.DictReader(line for line in handle if not line.startswith("#"))
                 if row["kind"] == "spiral"}
@@ -95,9 +97,12 @@ def same_spirals(text, path=SPIRALS):
         raise bench.BenchError(f"the netlist has spirals {sorted(found)}, the record {sorted(rows)}")
     for name, values in found.items():
         row = rows[name]
-        expected = {key: float(row[column]) * 1e-6 for key, column in MICRONS.items()}
-        expected["nr_r"] = float(row["turns"])
-        expected["lead"] = (float(row["lead_l_ph"]) + float(row["route_l_ph"])) * 1e-12
+        try:
+            expected = {key: float(row[column]) * 1e-6 for key, column in MICRONS.items()}
+            expected["nr_r"] = float(row["turns"])
+            expected["lead"] = (float(row["lead_l_ph"]) + float(row["route_l_ph"])) * 1e-12
+        except (ValueError, TypeError) as error:
+            raise bench.BenchError(f"{path}: spiral {name}: {error}") from None
         for key, value in expected.items():
             if key not in values:
                 raise bench.BenchError(f"spiral_{name} in the netlist has no {key}")

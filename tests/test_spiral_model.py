@@ -64,7 +64,7 @@ def test_inductance_worked_by_hand(tmp_path):
     #         = 1.9389e-10 * (2.6134 + 0.0054) = 507.76 pH
     #   leads = 4e-7 * 30e-6 * ln(7.1 / (0.2235 * 8)) = 1.2e-11 * 1.3790 = 16.55 pH
     henries, _, _ = measure(tmp_path, "hand", w="5u", s="2.1u", d="60u", nr_r=2)
-    assert henries == pytest.approx(507.76e-12 + 16.55e-12, rel=0.01)
+    assert henries == pytest.approx(507.76e-12 + 16.55e-12, rel=0.01, abs=0)
 
 
 def test_diameter_and_turns_are_caught(tmp_path):
@@ -114,12 +114,14 @@ def test_small_narrow_spiral_reads_its_skin_loss(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_capacitance_grows_with_the_footprint(tmp_path):
-    # By hand at d = 60 um: 537.8 um x 5 um at 3.233 aF/um^2 and 2 x 537.8
-    # um at 31.175 aF/um, 8.69 + 33.53 = 42.2 fF
+    # By hand at d = 60 um: 537.8 um x 5 um of trace at 3.233 aF/um^2, and
+    # 537.8 um of footprint edge at 31.175 aF/um (the octagons at 84.2 and
+    # 60 um, 3.3137 x 144.2 um, and the lead pair's 60 um of outer edge),
+    # 8.69 + 16.77 = 25.46 fF
     _, _, small = measure(tmp_path, "c60", w="5u", s="2.1u", d="60u", nr_r=2)
     _, _, large = measure(tmp_path, "c120", w="5u", s="2.1u", d="120u", nr_r=2)
     _, _, wide = measure(tmp_path, "c60w", w="10u", s="2.1u", d="60u", nr_r=2)
-    assert small == pytest.approx(42.2e-15, rel=0.01)
+    assert small == pytest.approx(25.46e-15, rel=0.01, abs=0)
     assert large > 1.5 * small
     assert wide > 1.1 * small
 

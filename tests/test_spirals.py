@@ -59,7 +59,7 @@ def test_coaxial_circles_against_maxwell(a, b, h):
     m = 4 * a * b / ((a + b) ** 2 + h ** 2)
     k = math.sqrt(m)
     exact = MU0 * math.sqrt(a * b * 1e-12) * ((2 / k - k) * ellipk(m) - 2 / k * ellipe(m))
-    assert spirals.mutual(circle(a), circle(b, h)) == pytest.approx(exact, rel=0.005)
+    assert spirals.mutual(circle(a), circle(b, h)) == pytest.approx(exact, rel=0.005, abs=0)
 
 
 def test_distant_coplanar_loops_against_dipoles():
@@ -68,7 +68,7 @@ def test_distant_coplanar_loops_against_dipoles():
     exact = -MU0 * 400e-12 * 400e-12 / (4 * math.pi * (400e-6) ** 3)
     computed = spirals.mutual(square(0, 0, 20), square(400, 0, 20))
     assert computed < 0
-    assert computed == pytest.approx(exact, rel=0.03)
+    assert computed == pytest.approx(exact, rel=0.03, abs=0)
 
 
 @pytest.mark.parametrize("gap", [7.0, 15.0, 23.0])
@@ -83,7 +83,7 @@ def test_opened_loop_closed_by_the_rule(gap, distance):
     path = opened_square(200, gap, 20)
     ruled = spirals.mutual(spirals.closed(path), third)
     open_path = spirals.mutual(path, third)
-    assert ruled == pytest.approx(whole, rel=0.01)
+    assert ruled == pytest.approx(whole, rel=0.01, abs=0)
     assert abs(open_path - whole) > 2 * abs(ruled - whole)
 
 
@@ -98,7 +98,7 @@ def test_leads_against_parallel_filaments():
     l, d = 40e-6, 7.1e-6
     filaments = MU0 * l / (2 * math.pi) * (math.asinh(l / d) - math.sqrt(1 + (d / l) ** 2) + d / l)
     assert length == pytest.approx(80.0, abs=1e-9)
-    assert henries == pytest.approx(2 * tool.inductance(40, 5, 2.0) - 2 * filaments, rel=0.005)
+    assert henries == pytest.approx(2 * tool.inductance(40, 5, 2.0) - 2 * filaments, rel=0.005, abs=0)
     assert ohms == pytest.approx(2 * tool.resistance("TopMetal1", 40, 5), rel=1e-9)
 
 
@@ -324,7 +324,7 @@ quit
 .end
 """
     result = spice.run(deck, str(tmp_path), "coupled", require=["mutual"])
-    assert result.values["mutual"] == pytest.approx(expected, rel=0.01)
+    assert result.values["mutual"] == pytest.approx(expected, rel=0.01, abs=0)
 
 
 def test_one_and_three_turns_are_read(macros):

@@ -28,7 +28,7 @@ def lettering(text, x, y, dbu):
     return region, region.bbox().enlarged(round(1.0 / dbu), round(1.0 / dbu))
 
 
-def annotate(layout, top):
+def annotate(layout, top, scale_bar=SCALE_BAR):
     dbu = layout.dbu
     notes = top.shapes(layout.insert_layer(NOTE_LAYER))
     panels = top.shapes(layout.insert_layer(PANEL_LAYER))
@@ -44,8 +44,8 @@ def annotate(layout, top):
     outline = top.dbbox()
     x0 = outline.left + 0.04 * outline.width()
     y0 = outline.bottom + 0.04 * outline.height()
-    region, panel = lettering(f"{SCALE_BAR:g} um", x0 + SCALE_BAR / 2, y0 + 2.0 + TEXT_HEIGHT / 2, dbu)
-    bar = db.DBox(x0, y0, x0 + SCALE_BAR, y0 + 1.0)
+    region, panel = lettering(f"{scale_bar:g} um", x0 + scale_bar / 2, y0 + 2.0 + TEXT_HEIGHT / 2, dbu)
+    bar = db.DBox(x0, y0, x0 + scale_bar, y0 + 1.0)
     notes.insert(region)
     notes.insert(bar)
     panels.insert(panel + bar.enlarged(1.0, 1.0).to_itype(dbu))
@@ -60,7 +60,7 @@ def note_layer(index, info, color):
     return node
 
 
-def render(gds, png, cell, width, height):
+def render(gds, png, cell, width, height, scale_bar=SCALE_BAR):
     view = lay.LayoutView(True)
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -71,7 +71,7 @@ def render(gds, png, cell, width, height):
     top = layout.cell(cell)
     if top is None:
         raise SystemExit(f"{gds} has no cell {cell}")
-    annotate(layout, top)
+    annotate(layout, top, scale_bar)
 
     view.insert_layer(view.end_layers(), note_layer(index, PANEL_LAYER, 0xffffff))
     view.insert_layer(view.end_layers(), note_layer(index, NOTE_LAYER, 0x000000))
@@ -89,8 +89,9 @@ def main():
     parser.add_argument("--cell", default="lna_core")
     parser.add_argument("--width", type=int, default=900)
     parser.add_argument("--height", type=int, default=700)
+    parser.add_argument("--scale", type=float, default=SCALE_BAR, help="length of the scale bar (um)")
     arguments = parser.parse_args()
-    render(arguments.gds, arguments.png, arguments.cell, arguments.width, arguments.height)
+    render(arguments.gds, arguments.png, arguments.cell, arguments.width, arguments.height, arguments.scale)
 
 
 if __name__ == "__main__":
