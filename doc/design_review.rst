@@ -247,7 +247,10 @@ and the rows' own figures from ``make test`` of that day.
      - ``make coupling`` (records/coupling.toml), with its row
        coupling_threshold, tables in doc/records/coupling.csv and
        coupling_thresholds.csv. Extracted: -0.0037 for L_IN with L_D2,
-       beyond 0.005 for every other pair and sign.
+       beyond 0.005 for every other pair and sign. The drawn macro's rows
+       coupling_margin (largest Neumann k 0.115 of its threshold) and
+       macro_stability_k (least K 8.22 with the computed coupling, fast,
+       -40 C) in signoff/lna_macro.toml.
    * - N4
      - S22 of -10 dB fails over most of the first plan's range of R_P.
      - medium
@@ -294,3 +297,71 @@ and the rows' own figures from ``make test`` of that day.
        0.015 dB in low gain), and the high-gain tone gain before and after
        a 6 ns low-gain interval, within 0.09 dB at every corner (design
        notes, note 27).
+
+5. Review of the field-solve plan
+=================================
+
+The plan for the drawn spirals and their field solve (segura-ka
+architecture, sections 10.4 and 10.7) was reviewed by reading, with short
+numpy checks of Neumann sums over the kit's inductor2 ports and of a
+two-dimensional current solve of trace sections. Five cases were found
+(E1 to E5). The table below gives the four that the drawn macro covers,
+with the run or test that covers each, from ``make test`` on 2026-12-22.
+E5 belongs to the field solve, which is not built yet and stands in
+signoff/pending (field_solve).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The spirals were to be solved as open paths. An open port of 7 to
+       23 um changes k at 200 to 300 um by 65 to 155 %, enough to flip its
+       sign.
+     - high
+     - lna/spirals.py closes each spiral's path by a straight strip across
+       its two core pins, after its leads and the PCell's own leads.
+     - test_opened_loop_closed_by_the_rule in tests/test_spirals.py (an
+       opened loop closed by the rule against the closed loop, M within
+       1 % at gaps of 7, 15 and 23 um).
+   * - E2
+     - The core's ground mesh carries eddy currents at 27 GHz, which a
+       magnetostatic sum cannot see, and raises the magnitude of k by up
+       to 1.7 times.
+     - high
+     - The drawn macro holds each Neumann k to a fifth of its threshold
+       rather than a third, until the field solve's screened solve
+       confirms it.
+     - coupling_margin in signoff/lna_macro.toml: the largest share is
+       0.115, so 0.20 with the factor of 1.7. The screened solve is not
+       built yet.
+   * - E3
+     - The planned tests could not fail for a sign slip between the solve
+       and the netlist, a frequency in the wrong unit or swapped layers.
+     - high
+     - The sign is tested through the whole chain, from a GDS with two
+       inductor2 cells to the written coupling file and its node order.
+       The round wire and the two-layer strip belong to the field solve.
+     - test_turned_spiral_couples_negatively,
+       test_mirrored_spiral_couples_positively,
+       test_node_order_flips_the_record_not_the_element and
+       test_written_files_couple_in_ngspice in tests/test_spirals.py. The
+       field solve's own tests are not built yet.
+   * - E4
+     - The macro's sign-off would have rested on spiral models and a
+       coupling made outside CI from a GDS that is never committed.
+     - high
+     - The build writes build/circuits/spirals.spice and coupling.spice
+       from the GDS it has just drawn, and the extracted netlist that the
+       sign-off tool simulates takes its spirals from the same run. The
+       spirals bench refuses a netlist whose spirals differ from the
+       record that the coupling came from.
+     - ``make spirals`` in ``make test``, the rows spiral_inductance and
+       coupling_margin, and the pex and lvs checks of
+       signoff/lna_macro.toml, which compare the drawn spirals' parameters
+       with the schematic's.

@@ -273,12 +273,34 @@ release. Every other pair with L_D2 holds K above 1 beyond 0.005 at both
 signs, and the stage-one pairs keep it above 4.9 at 0.01. A k of 0.01 on a
 pair with L_D2 was out of reach on the first release after three damping
 attempts (design notes, note 17), and that case stays open in
-signoff/pending. The real spirals' coupling has not been computed.
+signoff/pending. The drawn macro (section 7) keeps every pair of its
+spirals within 0.115 of the threshold of that pair and sign.
 
-7. Not extracted or not checked
+7. Macro
+========
+
+layout/lna_macro.tcl places lna_core and the four spirals, each the kit's
+inductor2 PCell drawn by KLayout (layout/pcell.py) and read into Magic
+without change, and draws their leads and the macro's pins. Each lead
+stays on its PCell's pin metal up to the core pin, where one 2 um TopVia2
+landing changes layer if the core pin is on the other TopMetal, clear of
+the core's own cuts. The same script gives each spiral cell its LA and LB
+ports and writes its LEF abstract, and layout/abstract.tcl writes those of
+lna_core and lna_macro.
+
+Magic extracts a spiral flat as one net. The macro's own extraction
+(layout/extract_macro.tcl) therefore draws the spirals and the core as
+black boxes of the pins of their abstracts (layout/black_boxes.py) before
+it reads the macro's GDS, and layout/macro_netlist.py turns the result into
+the netlist that the sign-off tool simulates, with the spirals' models of
+lna/spirals.py and the tool's own extraction of the core. The spirals, their
+coupling and the macro's rows are given in the datasheet, section 13.
+
+8. Not extracted or not checked
 ===============================
 
 Wire resistance and inductance are not extracted (section 4 gives the
 estimates). Current density, antennas and density rules are not checked by
-machine. The inductors are lumped Q = 15 models and their mutual coupling is
-covered by the record of section 6 only.
+machine. The specification's rows are judged with lumped Q = 15 inductors,
+and the drawn spirals with expressions and a magnetostatic Neumann sum, not
+a field solve.

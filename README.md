@@ -1,30 +1,34 @@
 # segura-ka
 
-segura-ka is an open hard macro for IHP SG13G2: a two-stage 25 to 29 GHz low-noise amplifier with a trimmed HBT bias, for the receive channels of millimetre-wave fixed-wireless backhaul chips. Stage one is an npn13G2 common-emitter stage with inductive emitter degeneration, matched for noise and input together. Stage two is an npn13G2 cascode whose output tank is loaded by a kit rppd resistor (R_LOAD), so that a single L-section matches it to 50 ohm across the band. A switched shunt leg at the interstage node gives a low-gain mode of about 7 dB less gain and 7 dB more input compression, selected by the static pin GL. Both stages take their bias from one diode-connected HBT replica, fed by a 5-bit current-mirror trim DAC from a PTAT reference at pin IREF. The input bias reaches Q1 through a kit rppd resistor (R_FEED1) on the pad side of the series input inductor, behind the cap_cmim DC block, so it shunts a 50 ohm node rather than the base. The inductors are lumped models with a Q of 15, outside the core.
+segura-ka is an open hard macro for IHP SG13G2: a two-stage 25 to 29 GHz low-noise amplifier with a trimmed HBT bias, for the receive channels of millimetre-wave fixed-wireless backhaul chips. The macro is drawn whole, its four spirals included, and comes with LEF abstracts. Stage one is an npn13G2 common-emitter stage with inductive emitter degeneration, matched for noise and input together. Stage two is an npn13G2 cascode whose output tank is loaded by a kit rppd resistor (R_LOAD), so that a single L-section matches it to 50 ohm across the band. A switched shunt leg at the interstage node gives a low-gain mode of about 7 dB less gain and 7 dB more input compression, selected by the static pin GL. Both stages take their bias from one diode-connected HBT replica, fed by a 5-bit current-mirror trim DAC from a PTAT reference at pin IREF. The input bias reaches Q1 through a kit rppd resistor (R_FEED1) on the pad side of the series input inductor, behind the cap_cmim DC block, so it shunts a 50 ohm node rather than the base. The specification judges the amplifier with lumped inductors of Q 15 outside the core, and the drawn macro is judged again with its own spirals.
 
 ## 1 Block diagram
 
-The dotted box is the edge of the drawn core (lna_core), and each * is a pin of it. The inductors and the pads stay outside the core.
+The outer box is the edge of the drawn macro (lna_macro), with its pins marked o. The dotted box inside it is the edge of the drawn core (lna_core), and each * is a pin of the core. The four spirals lie inside the macro's edge and outside the core, each joined to two core pins by short leads. The pads stay outside the macro.
 
 ```
-                   L_IN (off core)            L_D1 (off core)                       L_D2 (off core)
-                feed *--(((((--* base      coll *--(((((--* vdd1 (1.2 V)      coll3 *--(((((--* vdd (1.5 V)
- ...................:...........:...............:..............................:.......R_LOAD.....
- :          C_IN    |           |               |                              +--/\/\/--+ vdd    :
- RFIN o-*--||-------+           +--B  Q1  C-----+---||---+--- B Q2 C -- E Q3 C --+-----||-----* RFOUT
- :                  |                 E         |   C_C  |           B                 C_OUT      :
- :           R_FEED1|                 |       C_STEP     R_FEED2    divider + bypass             :
- :                  |                 |       R_STEP      |                                       :
- :                  |                 |   GL *--| M_STEP  |                                       :
- :                  +-----------------|----VBIAS*---------+                                       :
- :                                    |      |                                                    :
- :                                    |  lna_bias <--IDAC-- trim_dac <--* IREF, * D4..D0          :
- ....................................:..............................................................
-                                emit *--(((((--* vss
-                                  L_S1 (off core)
+ #=====================================================================================================#
+ #                 L_IN (spiral_lin)          L_D1 (spiral_ld1)                    L_D2 (spiral_ld2)    #
+ #              feed *--(((((--* base      coll *--(((((--* vdd1 o (1.2 V)   coll3 *--(((((--* vdd o (1.5 V)
+ # .................:...........:...............:..............................:.......R_LOAD.....   #
+ # :          C_IN    |           |               |                              +--/\/\/--+ vdd    :   #
+ RFIN o-*--||-------+           +--B  Q1  C-----+---||---+--- B Q2 C -- E Q3 C --+-----||-----* o RFOUT
+ # :                  |                 E         |   C_C  |           B                 C_OUT      :   #
+ # :           R_FEED1|                 |       C_STEP     R_FEED2    divider + bypass             :   #
+ # :                  |                 |       R_STEP      |                                       :   #
+ # :                  |                 |   GL o--| M_STEP  |                                       :   #
+ # :                  +-----------------|----VBIAS*---------+                                       :   #
+ # :                                    |      |                                                    :   #
+ # :                                    |  lna_bias <--IDAC-- trim_dac <--o IREF, o D4..D0          :   #
+ # ....................................:..............................................................   #
+ #                                emit *--(((((--* vss o                                               #
+ #                                  L_S1 (spiral_ls1)                                                  #
+ #=====================================================================================================#
 ```
 
-The leaves are xschem schematics in circuits/ (lna_stage1, lna_stage2, lna_bias, trim_dac), and lna_core is an xschem sheet of their symbols. Each is drawn by one Magic Tcl script in layout/. The top level, circuits/lna.spice, places lna_core with the four inductors (circuits/ind_q15.spice), the series estimates of the drawn RF routes (circuits/routes.spice) and two 0 V sources that sense the collector currents. The layout, its routes and its records are described in doc/layout.rst.
+The specification's rows are judged on the top level circuits/lna.spice, which places lna_core with four lumped inductors of Q 15 in place of the spirals (circuits/ind_q15.spice), the series estimates of the drawn RF routes (circuits/routes.spice) and two 0 V sources that sense the collector currents. The drawn macro is judged on its own rows with models of its drawn spirals and their computed coupling (section 2).
+
+The leaves are xschem schematics in circuits/ (lna_stage1, lna_stage2, lna_bias, trim_dac), lna_core is an xschem sheet of their symbols, and lna_macro a sheet of lna_core and the four spirals. Each is drawn by one Magic Tcl script in layout/, and the spirals are the kit's inductor2 PCell. The layout, its routes and its records are described in doc/layout.rst, and the macro in the datasheet's section 13.
 
 ## 2 Results
 
@@ -64,7 +68,19 @@ The records below run outside CI on the extracted core at typical, each by its m
 | Third-order intercept, tones at 26.9 and 27.1 GHz | IIP3 -12.1 dBm, OIP3 +8.6 dBm, IM3 slope 2.91 dB/dB | not run | `make iip3` |
 | Coupling threshold, L_IN with L_D2 (least K over four corners and both modes) | -0.0037 (fast, -40 C) | | `make coupling` |
 
-Every locked row is met on the extracted core at all three corners, at -40, 27 and 125 C and over the mismatch samples, and so is every own row of the two modes. `signoff run signoff/lna.toml` ends in SIGNOFF OPEN, because the circuit fault stage_one_on_vdd is no longer caught by the model's row (0.46 dB at the fast corner against 0.5 dB) and stays in as a listed miss. The faults rfout_across_input, gl_on_d4 and bit4_unit_on_bit3 are caught. The cells' own configurations end in SIGNOFF PASS, except lna_stage2, whose own gain row of 14 dB was set for the first release's tank and now reads 9.1 to 9.9 dB by design. The stretch drift row is missed (1.61 dB at the slow corner) and is printed as such. signoff/pending lists everything that stays open, with its reason.
+The drawn macro is judged by `signoff run signoff/lna_macro.toml` on its own rows, with the sign-off tool's extraction of the core, the models of the drawn spirals with their leads, and their coupling from a Neumann sum over the drawing, at the three corners and at -40, 27 and 125 C. The figures below come from `make test` on 2026-12-22, and the datasheet's section 13 gives the spirals and every row.
+
+| Figure of the drawn macro | Typical | Worst | Limit | Run |
+|---|---|---|---|---|
+| S21 over 25 to 29 GHz, least, high and low gain | 18.48 dB, 12.69 dB | 17.25 dB (slow, 125 C), 12.07 dB (fast, 125 C) | at least 12 dB | high, low |
+| S11 over 25 to 29 GHz, greatest, high and low gain | -10.73 dB, -12.30 dB | -10.02 dB (slow, -40 C), -9.35 dB (fast, -40 C) | at most -7 dB | high, low |
+| S22 over 25 to 29 GHz, greatest, high gain | -11.15 dB | -10.67 dB (typical, 125 C), -9.00 dB (slow, 125 C) | at most -10 dB at typical, -9 dB at slow and fast | high |
+| Noise figure at 27 GHz, high and low gain | 2.52 dB, 4.40 dB | 3.48 dB, 5.45 dB (slow, 125 C) | at most 5.0 dB, 5.5 dB | high, low |
+| Least K, 0.1 to 100 GHz, high and low gain | 10.4, 57.4 | 8.2, 45.1 (fast, -40 C) | above 1 | high, low |
+| Largest error of a drawn spiral and its leads against the top level's inductor | 2.92 % (L_D2) | | at most 3 % | spirals |
+| Largest Neumann k of a pair against its coupling threshold | 0.115 (L_IN with L_S1) | | at most 0.2 | spirals |
+
+Every locked row is met on the extracted core at all three corners, at -40, 27 and 125 C and over the mismatch samples, and so is every own row of the two modes. `signoff run signoff/lna.toml` ends in SIGNOFF OPEN, because the circuit fault stage_one_on_vdd is no longer caught by the model's row (0.46 dB at the fast corner against 0.5 dB) and stays in as a listed miss. The faults rfout_across_input, gl_on_d4 and bit4_unit_on_bit3 are caught. The cells' own configurations and the macro's end in SIGNOFF PASS, except lna_stage2, whose own gain row of 14 dB was set for the first release's tank and now reads 9.1 to 9.9 dB by design. The stretch drift row is missed (1.61 dB at the slow corner) and is printed as such. signoff/pending lists everything that stays open, with its reason.
 
 The model's population (`make population`, 5000 parts at each corner) trims every part within 0.32 dB of G_NOM, with 100 % yield on the gain, trim and drift limits.
 
@@ -93,7 +109,10 @@ The make targets are listed below.
 | `make` | installs the Python packages into build/venv, netlists the schematics into build/circuits, draws the layouts into build/layout and runs the amplifier bench at typical |
 | `make test` | runs pytest and `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make layout` | runs the Magic scripts of layout/ into build/layout |
-| `make layout-plot` | renews the picture of the core, doc/plots/lna_core_layout.png |
+| `make layout-plot` | renews the pictures of the core and the macro, doc/plots/lna_core_layout.png and lna_macro_layout.png |
+| `make abstracts` | Magic's LEF abstracts of lna_core and lna_macro, build/layout/*.lef |
+| `make extract` | the macro's own extraction, with the core and the spirals as black boxes, build/extract/lna_macro.spice |
+| `make spirals` | reads the drawn spirals from the macro's GDS and writes their models, their coupling and a table, build/circuits/spirals.spice, coupling.spice and spirals.csv |
 | `make coupling` | record outside CI: the least K with each pair of inductors coupled alone, in both modes at four corners, and the threshold of each pair with L_D2 at both signs, doc/records/coupling.csv and coupling_thresholds.csv |
 | `make crossings` | record outside CI: the crossings of the corners, doc/records/crossings.csv |
 | `make curves` | record outside CI: S parameters and noise figure in both modes and S21 against temperature at the three corners, doc/records/curves*.csv and doc/plots/curves_*.png |
@@ -111,10 +130,10 @@ The project needs `signoff`, the sign-off tool installed on its machines. It jud
 
 | Folder | Contents |
 |---|---|
-| circuits/ | leaf schematics and symbols, the core sheet, top level, route estimates, inductor model |
-| layout/ | one Magic Tcl script a cell, their helpers and the kit PCell writer |
+| circuits/ | leaf schematics and symbols, the core and macro sheets, top level, route estimates, lumped inductor and spiral models |
+| layout/ | one Magic Tcl script a cell, their helpers, the kit PCell writer, and the macro's abstracts and black-box extraction |
 | benches/ | plain ngspice decks of the DAC and of each drawn cell |
-| lna/ | S-parameter, noise and trim code, the command benches, the model and its population, and the benches of the records |
+| lna/ | S-parameter, noise and trim code, the command benches, the model and its population, the drawn spirals' coupling, and the benches of the records |
 | signoff/ | configurations, locked limits, shared corners, cells and benches, pending list |
 | records/ | configurations of the records outside CI |
 | tests/ | pytest tests, their own inputs in tests/cases/, deliberate test bugs in tests/faults/ |
