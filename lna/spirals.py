@@ -771,30 +771,27 @@ def inductor_name(cell):
     return name
 
 
-def dotted_ends(text):
-    """The first-named node of each inductor's ind_q15 line of circuits/lna.spice."""
-    ends = {}
+def top_inductors(text):
+    """Nodes and inductance of each inductor's ind_q15 line of circuits/lna.spice."""
+    found = {}
     for line in spice_lines(text):
-        match = re.match(r"^x(\w+)\s+(\S+)\s+(\S+)\s+ind_q15\b", line, re.IGNORECASE)
+        match = re.match(r"^x(\w+)\s+(\S+)\s+(\S+)\s+ind_q15\s+l=(\S+)\s*$", line, re.IGNORECASE)
         if match and match.group(1).lower() in INDUCTORS:
-            ends[match.group(1).lower()] = (match.group(2).lower(), match.group(3).lower())
-    missing = set(INDUCTORS) - set(ends)
+            found[match.group(1).lower()] = (match.group(2).lower(), match.group(3).lower(), match.group(4))
+    missing = set(INDUCTORS) - set(found)
     if missing:
         raise SpiralError(f"{TOP_LEVEL.name}: no ind_q15 line for {', '.join(sorted(missing))}")
-    return ends
+    return found
+
+
+def dotted_ends(text):
+    """The first-named node of each inductor, and its other node."""
+    return {name: (first, second) for name, (first, second, _) in top_inductors(text).items()}
 
 
 def design_inductance(text):
-    """The inductance (H) of each inductor's ind_q15 line of circuits/lna.spice."""
-    values = {}
-    for line in spice_lines(text):
-        match = re.match(r"^x(\w+)\s+\S+\s+\S+\s+ind_q15\s+l=(\S+)\s*$", line, re.IGNORECASE)
-        if match and match.group(1).lower() in INDUCTORS:
-            values[match.group(1).lower()] = henries(match.group(2))
-    missing = set(INDUCTORS) - set(values)
-    if missing:
-        raise SpiralError(f"{TOP_LEVEL.name}: no inductance for {', '.join(sorted(missing))}")
-    return values
+    """The inductance (H) of each inductor of the top level."""
+    return {name: henries(value) for name, (_, _, value) in top_inductors(text).items()}
 
 
 def core_routes(top_text, routes_text):
@@ -804,11 +801,7 @@ def core_routes(top_text, routes_text):
     series with its inductors. Magic extracts no inductance, so the macro
     carries the same estimates in series with each drawn spiral.
     """
-    nodes = {}
-    for line in spice_lines(top_text):
-        match = re.match(r"^x(\w+)\s+(\S+)\s+(\S+)\s+ind_q15\b", line, re.IGNORECASE)
-        if match and match.group(1).lower() in INDUCTORS:
-            nodes[match.group(1).lower()] = {match.group(2).lower(), match.group(3).lower()}
+    nodes = {name: {first, second} for name, (first, second) in dotted_ends(top_text).items()}
     # A route is an lroute_NAME and rroute_NAME pair in series, which
     # belongs to the inductor that either of its elements touches
     elements = {}
