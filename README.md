@@ -74,7 +74,7 @@ The drawn macro is judged by `signoff run signoff/lna_macro.toml` on its own row
 |---|---|---|---|---|
 | S21 over 25 to 29 GHz, least, high and low gain | 18.48 dB, 12.69 dB | 17.25 dB (slow, 125 C), 12.07 dB (fast, 125 C) | at least 12 dB | high, low |
 | S11 over 25 to 29 GHz, greatest, high and low gain | -10.73 dB, -12.30 dB | -10.02 dB (slow, -40 C), -9.35 dB (fast, -40 C) | at most -7 dB | high, low |
-| S22 over 25 to 29 GHz, greatest, high gain | -11.15 dB | -10.67 dB (typical, 125 C), -9.00 dB (slow, 125 C) | at most -10 dB at typical, -9 dB at slow and fast | high |
+| S22 over 25 to 29 GHz, greatest, high and low gain | -11.15 dB, -11.44 dB | -10.67 dB, -10.92 dB (typical, 125 C), -9.00 dB, -9.10 dB (slow, 125 C) | at most -10 dB at typical, -9 dB at slow and fast | high, low |
 | Noise figure at 27 GHz, high and low gain | 2.52 dB, 4.40 dB | 3.48 dB, 5.45 dB (slow, 125 C) | at most 5.0 dB, 5.5 dB | high, low |
 | Least K, 0.1 to 100 GHz, high and low gain | 10.4, 57.4 | 8.2, 45.1 (fast, -40 C) | above 1 | high, low |
 | Largest error of a drawn spiral and its leads against the top level's inductor | 2.92 % (L_D2) | | at most 3 % | spirals |
