@@ -15,10 +15,10 @@ or a copy of an extracted netlist with one element changed).
 The first cut had a 150 ohm damper in series with about 100 fF on the
 interstage node. In a scratch sweep of the whole amplifier with an ideal
 VBIAS source, the magnitude of S11 rose above 1 from 9 to 17 GHz and K
-reached -430 at 9.4 GHz at typical. The Miller term through the collector-
-base capacitance of Q1, with L_D1 still inductive below its resonance, gave
-the base a negative real part, as the architecture review had found. The
-damper's capacitor was too small to act below 20 GHz.
+reached -430 at 9.4 GHz at typical. The Miller term through the
+collector-base capacitance of Q1, with L_D1 still inductive below its
+resonance, gave the base a negative real part, as the architecture review
+had found. The damper's capacitor was too small to act below 20 GHz.
 
 The interstage network was tuned again over six cases at once (typical at
 27 C, fast at -40 C and 125 C at 43 % of the nominal current, fast at 27 C,
