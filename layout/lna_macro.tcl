@@ -16,7 +16,9 @@ set lead_w     2.0
 # ---------------------------------------------------------------- spirals
 # name, turns, trace width, spacing and inner diameter (um). The inner
 # diameters put the spiral and its leads within 3 % of the top level's
-# inductors, with the lead estimate of lna/spirals.py.
+# inductors, with the lead estimate of lna/spirals.py. L_D2 and L_D1 sit
+# near the low end of that window, which makes up for part of their
+# capacitance on coll3 and coll (design notes, note 30).
 
 set spirals {
     spiral_lin  2  2.0  2.1  44.0
