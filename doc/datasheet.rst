@@ -978,7 +978,10 @@ threshold, from the same run.
 
 Every k is negative, and the largest share is 0.115, within the fifth that
 the placement rule allows. With the ground mesh's factor of 1.7 the largest
-share would be 0.20.
+share would be 0.20. With a spiral's body and pins placed, the sign of k
+is set by which of its pins each lead reaches, and crossing the leads of
+L_IN would move its pair with L_D2 to the easier positive threshold. The
+pair sits at 0.038 of the harder one, so the leads are drawn straight.
 
 13.4 Characteristics of the macro
 ---------------------------------
