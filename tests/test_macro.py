@@ -7,18 +7,18 @@ import importlib.util
 import re
 from pathlib import Path
 
+import macro_inputs
 import pytest
 
 from lna import bench, macro
 from lna.spirals import COLUMNS
 
 ROOT  = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 
-SPIRAL_LEF = CASES / "macro_spiral.lef"
-CORE_LEF   = CASES / "macro_core.lef"
-MAGIC      = CASES / "macro_magic.spice"
-SCHEMATIC  = CASES / "macro_core_schematic.spice"
+SPIRAL_LEF = macro_inputs.folder() / "macro_spiral.lef"
+CORE_LEF   = macro_inputs.folder() / "macro_core.lef"
+MAGIC      = macro_inputs.folder() / "macro_magic.spice"
+SCHEMATIC  = macro_inputs.folder() / "macro_core_schematic.spice"
 
 
 def load(name):
