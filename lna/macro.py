@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from lna import bench
+from lna import bench, spirals
 
 ROOT     = Path(__file__).resolve().parents[1]
 CELL     = "lna_macro"
@@ -106,15 +106,15 @@ def same_spirals(text, path=SPIRALS):
         for key, value in expected.items():
             if key not in values:
                 raise bench.BenchError(f"spiral_{name} in the netlist has no {key}")
-            if abs(bench_number(values[key]) - value) > 1e-3 * abs(value):
+            if abs(number(values[key]) - value) > 1e-3 * abs(value):
                 raise bench.BenchError(f"spiral_{name}: {key}={values[key]} in the netlist, {value:g} in {path}")
 
 
-def bench_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+def number(text):
+    """A SPICE value with its scale letter, as lna.spirals reads them."""
     try:
-        return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
-    except (ValueError, KeyError, IndexError):
+        return spirals.henries(text)
+    except spirals.SpiralError:
         raise bench.BenchError(f"{text} is no number") from None
 
 
