@@ -8,7 +8,9 @@ its high-gain mode it gives at least 17.3 dB of gain over the band at every
 corner after trim, a noise figure of 2.37 dB at 27 GHz at typical and an
 input match of -8.1 dB or better, from 8.1 mW. A static pin selects a
 low-gain mode, which lowers the gain at 27 GHz by 6.8 dB at typical and
-raises the input 1 dB compression point from -15.3 to -8.4 dBm. The bias
+raises the input 1 dB compression point from -15.3 to -8.4 dBm, figures
+from runs at ngspice's default tolerances, which read the gain high at
+large signals, so both points lie at lower input power. The bias
 follows a 5-bit trim word that is set once at production test, so that the
 gain of each part lands within 1 dB of its nominal value.
 
@@ -105,7 +107,9 @@ are placed at the core's edge, next to their spirals.
      - bias line of the replica, brought out for the bias-step testbench, left unconnected in use
    * - IREF
      - input
-     - reference current, 20 uA at 27 C into the pin, proportional to absolute temperature
+     - reference current, driven in the amplifier testbenches by a source
+       proportional to absolute temperature, 20 uA at 27 C, with 1 Mohm in
+       parallel from the pin to VSS (section 3)
    * - D4..D0
      - input
      - trim code, active high, D4 is the MSB, static in operation
@@ -146,7 +150,8 @@ The macro is specified over the conditions in the table below.
      - -40 C
      - 27 C
      - 125 C
-   * - IREF, proportional to absolute temperature
+   * - IREF source, proportional to absolute temperature, with 1 Mohm in
+       parallel from the pin to VSS
      - 15.5 uA at -40 C
      - 20 uA at 27 C
      - 26.5 uA at 125 C
@@ -159,6 +164,12 @@ The macro is specified over the conditions in the table below.
      -
      -
 
+IREF is given as the amplifier testbenches drive it: the source's current,
+part of which flows in the 1 Mohm resistor rather than into the pin. G_NOM,
+the trimmed codes and the trim errors of this datasheet hold for that
+source. Exactly 20 uA into the pin gives more gain at a given code and may
+trim a part to another code.
+
 The code pins and GL are driven at 0 or VDD. GL low selects high gain.
 The testbenches drive them through 1 kohm with 100 ps edges.
 
@@ -170,8 +181,11 @@ table below, generated from the run by ``make datasheet``, with the least
 and the greatest value over the three corners, the temperatures and the
 mismatch samples that the row covers. The typical column is the value at
 typical and 27 C, or the median of the typical mismatch samples for a row
-judged over samples. All rows are met. The stretch row on drift is missed
-at the slow corner and gates nothing.
+judged over samples. All rows are met at the three corners. The project's
+own low-gain band row fails at the fast crossing with both rails low (ff
+with bcs passives, 125 C, VDD 1.425 V, VDD1 1.14 V), where the least
+low-gain S21 over the band is 11.90 dB against 12 dB (see below). The
+stretch row on drift is missed at the slow corner and gates nothing.
 
 .. include:: characteristics.rst
 
@@ -206,19 +220,24 @@ The specification bounds supply power at typical only (12 mW). At the slow
 corner the trim raises the code to 22 to recover the gain, so the supply
 power reaches 11.99 mW at 125 C. In low gain the project's own rows hold
 the band gain at 12 dB or more (low_gain_band) and delta below 1
-(low_stability_delta).
+(low_stability_delta) at the three corners.
 
 ``make crossings`` on 2026-12-22 (records/crossings.toml,
 doc/records/crossings.csv) ran the amplifier's testbenches on the extracted
 core at three crossings of the specification's ranges: ff with bcs passives
 at 125 C and the low supplies, ss transistors with bcs passives, and ff
 transistors with wcs passives, the last two at 27 C and nominal supplies.
-All amplifier rows were met in both modes. The least K was 13.46, the
-greatest S11 -8.67 dB, the worst trim error 0.22 dB and the greatest VBIAS
-overshoot 9.7 %, all with ff transistors and wcs passives. The greatest
-noise figure was 2.93 dB in high gain and 4.93 dB in low gain (ff, hot and
-low), and the step ran from 6.15 to 7.32 dB. Stage two's own gain row
-misses there as it does at the corners (section 14).
+All amplifier rows were met in high gain. In low gain the band gain row
+fails at the fast crossing with both rails low: the least S21 over the band
+is 11.90 dB against 12 dB, at code 12, trimmed in high gain at 27 C and
+nominal supplies, and it stands in signoff/pending
+(low_gain_band_crossing). The band gain row is met at the other crossings,
+and the record's other low-gain rows at all of them. The least K was 13.46,
+the greatest S11 -8.67 dB, the worst trim error 0.22 dB and the greatest
+VBIAS overshoot 9.7 %, all with ff transistors and wcs passives. The
+greatest noise figure was 2.93 dB in high gain and 4.93 dB in low gain (ff,
+hot and low), and the step ran from 6.15 to 7.32 dB. Stage two's own gain
+row misses there as it does at the corners (section 14).
 
 The plan of the second release (segura-ka architecture, section 10.6) set
 the budgets in the next table. Each is given with the figure that was
@@ -265,7 +284,9 @@ built and the run that gave it.
      - ``make test``
    * - Input 1 dB compression at 27 GHz, typical
      - about -26 dBm in high gain, about -22 dBm in low gain
-     - -15.3 dBm and -8.4 dBm
+     - -15.3 dBm and -8.4 dBm, from runs at ngspice's default tolerances,
+       which read the gain high at large signals, so both points lie at
+       lower input power
      - ``make p1db``
    * - Coupling threshold of each pair with L_D2, both modes
      - not below the first release's 0.0008
@@ -284,11 +305,13 @@ built and the run that gave it.
      - not built
      -
 
-The input compression is 10.7 dB better than its budget in high gain and
-13.6 dB better in low gain (section 9). The step spreads by -1.54 and
-+1.23 dB about its typical value, against the budget of +-1 dB, while its
-row of 5 to 9 dB is met (section 5). S21 at 27 GHz in high gain is 2.1 dB
-above its budget, and it peaks near 23.5 GHz and falls by about 3.5 dB
+The compression record puts the input compression 10.7 dB above its budget
+in high gain and 13.6 dB above it in low gain (section 9). It comes from
+runs at ngspice's default tolerances, which read the gain high at large
+signals, so both margins are smaller than that. The step spreads by -1.54
+and +1.23 dB about its typical value, against the budget of +-1 dB, while
+its row of 5 to 9 dB is met (section 5). S21 at 27 GHz in high gain is
+2.1 dB above its budget, and it peaks near 23.5 GHz and falls by about 3.5 dB
 across the band at typical (section 10).
 
 5. Gain step
@@ -556,8 +579,9 @@ notes, note 27). This history term is smaller than half a trim step.
 The same testbench also powers the amplifier up with GL held high. Its
 tone gain then lies within 0.015 dB of the low-gain S21 at each corner
 (13.87 against 13.86 dB at typical). After power-up in high gain the tone
-gain lies 0.09 to 0.24 dB above S21, which agrees with the gain expansion
-at -30 dBm that the compression record shows (section 9).
+gain lies 0.09 to 0.24 dB above S21. The tone testbench runs at ngspice's
+default tolerances, as the compression record does, and these read the
+gain high at large signals (section 9).
 
 9. Linearity
 ============
@@ -567,8 +591,11 @@ of the extracted core at typical and code 16 in both modes (``make p1db``
 on 2026-12-22, records/compression.toml, doc/records/compression.csv and
 doc/records/p1db.csv). One run was made for each available input power,
 from -40 to -12 dBm in high gain and to -2 dBm in low gain, each after the
-bias had settled. All runs converged and settled. The results are given
-in the table below.
+bias had settled, with 4 ns of tone. All runs converged and settled. The
+runs use ngspice's default tolerances, whose error in the 27 GHz gain
+grows with the signal and reads it high at large signals, so the
+compression points lie at lower input power than the table gives. The
+results are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -579,10 +606,7 @@ in the table below.
    * - Small-signal gain, -40 dBm
      - 20.63 dB
      - 13.86 dB
-   * - Greatest gain expansion
-     - 0.55 dB at -22 dBm
-     - 0.29 dB at -16 dBm
-   * - Input 1 dB compression point
+   * - Input 1 dB compression point, default tolerances, read high
      - -15.3 dBm
      - -8.4 dBm
    * - Output power at that point
@@ -595,10 +619,9 @@ in the table below.
 .. image:: plots/p1db.png
    :width: 560
 
-Both modes expand before they compress, so a gain read at a moderate input
-power is not the small-signal gain. The tone testbench runs at -30 dBm,
-where the gain is already about 0.15 dB above S21. VBIAS shifts by 3.9 mV
-at -12 dBm in high gain and 8.3 mV at -2 dBm in low gain.
+The rise of the gain before it compresses in the plot is read high by the
+same tolerances, so the record gives no gain expansion. VBIAS shifts by
+3.9 mV at -12 dBm in high gain and 8.3 mV at -2 dBm in low gain.
 
 The third-order intercept was found with two tones at 26.9 and 27.1 GHz in
 high gain at typical and code 16 (``make iip3`` on 2026-12-22,
@@ -1084,7 +1107,9 @@ The following were not checked, or were checked by estimate only.
 * The R_FEED1 sweep was run on the first release's schematic, before the
   layout, and not again (section 7).
 * Compression and the intercept were run at typical only, and the
-  intercept in high gain only.
+  intercept in high gain only. The compression runs use ngspice's default
+  tolerances, which read the gain high at large signals, so the
+  compression points lie at lower input power than section 9 gives.
 * The step and the other low-gain figures were run at the corners and
   temperatures, not over mismatch samples, and the population covers high
   gain only.
@@ -1117,6 +1142,11 @@ open items are given in the table below.
      - A k of 0.01 on a pair with L_D2, the first release's target, stays
        out of reach. The drawn macro instead keeps every Neumann k within
        0.115 of its measured threshold (section 13.3).
+   * - Low-gain band at the fast crossing with both rails low
+     - 11.90 dB against the project's own row of 12 dB (ff with bcs
+       passives, 125 C, VDD 1.425 V, VDD1 1.14 V, code 12, ``make
+       crossings``). The specification's gain row, held in high gain, is
+       met there (section 4).
    * - Field solve of the drawn spirals
      - Not built (segura-ka architecture, section 10.7).
    * - Temperature-tracking code

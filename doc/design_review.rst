@@ -228,7 +228,9 @@ and the rows' own figures from ``make test`` of that day.
        Q2, so that low gain raises the compression until stage one
        compresses.
      - ``make p1db`` in both modes (doc/records/p1db.csv), extracted:
-       -15.3 dBm in high gain and -8.4 dBm in low gain, and ``make iip3``
+       -15.3 dBm in high gain and -8.4 dBm in low gain, at ngspice's
+       default tolerances, which read the gain high at large signals, so
+       both points lie at lower input power, and ``make iip3``
        (doc/records/iip3.csv), IIP3 -12.1 dBm in high gain.
    * - N2
      - One tracking slope in codes per kelvin cannot hold the drift at

@@ -31,7 +31,11 @@ The part is measured under the conditions in the table below.
    * - VDD1 (stage one)
      - 1.2 V
    * - IREF
-     - 20 uA into the pin
+     - a source proportional to absolute temperature, 20 uA at 27 C, with
+       1 Mohm in parallel from the pin to VSS, as the amplifier testbenches
+       drive it; G_NOM and the simulated codes and errors of this procedure
+       hold for this source, and exactly 20 uA into the pin gives more gain
+       at a given code
    * - GL
      - held low (high gain) during the whole trim
    * - D4..D0
@@ -43,11 +47,8 @@ The part is measured under the conditions in the table below.
    * - Source power
      - -40 dBm or less
 
-The gain expands before it compresses. In high gain the compression record
-(``make p1db`` on 2026-12-22, extracted core, typical) reads 0.06 dB above
-the small-signal S21 at -32 dBm and 0.26 dB above it at -26 dBm, but within
-0.003 dB at -40 dBm. G_NOM is a small-signal figure, so the readings must
-be taken at -40 dBm or less to avoid a bias of the trim.
+G_NOM is a small-signal figure, so the readings must be taken at -40 dBm
+or less to avoid a bias of the trim.
 
 The pads carry 40 fF each, which the macro's figures include, so the
 tester's calibration plane is at the pads.
