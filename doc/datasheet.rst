@@ -184,7 +184,8 @@ typical and 27 C, or the median of the typical mismatch samples for a row
 judged over samples. All rows are met at the three corners. The project's
 own low-gain band row fails at the fast crossing with both rails low (ff
 with bcs passives, 125 C, VDD 1.425 V, VDD1 1.14 V), where the least
-low-gain S21 over the band is 11.90 dB against 12 dB (see below). The
+low-gain S21 over the band is 11.90 dB against 12 dB (``make crossings``
+on the extracted core, see below). The
 stretch row on drift is missed at the slow corner and gates nothing.
 
 .. include:: characteristics.rst
@@ -1145,8 +1146,8 @@ open items are given in the table below.
    * - Low-gain band at the fast crossing with both rails low
      - 11.90 dB against the project's own row of 12 dB (ff with bcs
        passives, 125 C, VDD 1.425 V, VDD1 1.14 V, code 12, ``make
-       crossings``). The specification's gain row, held in high gain, is
-       met there (section 4).
+       crossings`` on the extracted core). The specification's gain row,
+       held in high gain, is met there (section 4).
    * - Field solve of the drawn spirals
      - Not built (segura-ka architecture, section 10.7).
    * - Temperature-tracking code

@@ -48,7 +48,7 @@ The figures below come from `make test` on 2026-12-22, that is `signoff run sign
 | Supply power | 8.10 mW | | at most 12 mW (typical) | amp |
 | Gain step, high less low gain S21 at 27 GHz | 6.76 dB | 5.22 dB (slow, 125 C) to 7.99 dB (fast, -40 C) | 5 to 9 dB (own row) | low |
 | S21 at 27 GHz, low gain | 13.86 dB | | | low |
-| S21 over 25 to 29 GHz, least, low gain | 12.9 dB | 12.1 dB (fast, 125 C); missed at the fast crossing with both rails low, 11.90 dB (ff with bcs passives, 125 C, VDD 1.425 V, VDD1 1.14 V, `make crossings`) | at least 12 dB (own row) | low |
+| S21 over 25 to 29 GHz, least, low gain | 12.9 dB | 12.1 dB (fast, 125 C); missed at the fast crossing with both rails low, 11.90 dB (ff with bcs passives, 125 C, VDD 1.425 V, VDD1 1.14 V, `make crossings`, extracted core) | at least 12 dB (own row) | low |
 | S11 over 25 to 29 GHz, greatest, low gain | -13.6 dB | -10.3 dB (fast, -40 C) | at most -7 dB (own row) | low |
 | S22 over 25 to 29 GHz, greatest, low gain | -14.4 dB | -14.0 dB (typical, 125 C), -10.1 dB (fast, -40 C) | at most -10 dB at typical, -9 dB at slow and fast (own rows) | low |
 | Noise figure at 27 GHz, low gain | 4.20 dB | 5.32 dB (slow, 125 C) | at most 5.5 dB (own row) | low |
@@ -72,7 +72,7 @@ The drawn macro is judged by `signoff run signoff/lna_macro.toml` on its own row
 
 | Figure of the drawn macro | Typical | Worst | Limit | Run |
 |---|---|---|---|---|
-| S21 over 25 to 29 GHz, least, high and low gain | 18.48 dB, 12.69 dB | 17.25 dB (slow, 125 C), 12.07 dB (fast, 125 C); the macro was not run at the crossings, where the core misses the low-gain row at the fast crossing with both rails low (11.90 dB, `make crossings`) | at least 12 dB | high, low |
+| S21 over 25 to 29 GHz, least, high and low gain | 18.48 dB, 12.69 dB | 17.25 dB (slow, 125 C), 12.07 dB (fast, 125 C); the macro was not run at the crossings, where the core misses the low-gain row at the fast crossing with both rails low (11.90 dB, `make crossings`, extracted core) | at least 12 dB | high, low |
 | S11 over 25 to 29 GHz, greatest, high and low gain | -10.73 dB, -12.30 dB | -10.02 dB (slow, -40 C), -9.35 dB (fast, -40 C) | at most -7 dB | high, low |
 | S22 over 25 to 29 GHz, greatest, high and low gain | -11.15 dB, -11.44 dB | -10.67 dB, -10.92 dB (typical, 125 C), -9.00 dB, -9.10 dB (slow, 125 C) | at most -10 dB at typical, -9 dB at slow and fast | high, low |
 | Noise figure at 27 GHz, high and low gain | 2.52 dB, 4.40 dB | 3.48 dB, 5.45 dB (slow, 125 C) | at most 5.0 dB, 5.5 dB | high, low |
@@ -80,7 +80,7 @@ The drawn macro is judged by `signoff run signoff/lna_macro.toml` on its own row
 | Largest error of a drawn spiral and its leads against the top level's inductor | 2.92 % (L_D2) | | at most 3 % | spirals |
 | Largest Neumann k of a pair against its coupling threshold | 0.115 (L_IN with L_S1) | | at most 0.2 | spirals |
 
-Every locked row is met on the extracted core at all three corners, at -40, 27 and 125 C and over the mismatch samples, and so is every own row of the two modes at the three corners. At the fast crossing with both rails low (ff with bcs passives, 125 C, VDD 1.425 V, VDD1 1.14 V, `make crossings`, outside CI) the own low-gain band row fails: the least low-gain S21 over the band is 11.90 dB against 12 dB, while the specification's gain row, held in high gain, is met there. `signoff run signoff/lna.toml` ends in SIGNOFF OPEN, because the circuit fault stage_one_on_vdd is no longer caught by the model's row (0.46 dB at the fast corner against 0.5 dB) and stays in as a listed miss. The faults rfout_across_input, gl_on_d4 and bit4_unit_on_bit3 are caught. The cells' own configurations and the macro's end in SIGNOFF PASS, except lna_stage2, whose own gain row of 14 dB was set for the first release's tank and now reads 9.1 to 9.9 dB by design. The stretch drift row is missed (1.61 dB at the slow corner) and is printed as such. signoff/pending lists everything that stays open, with its reason.
+Every locked row is met on the extracted core at all three corners, at -40, 27 and 125 C and over the mismatch samples, and so is every own row of the two modes at the three corners. At the fast crossing with both rails low (ff with bcs passives, 125 C, VDD 1.425 V, VDD1 1.14 V, `make crossings` on the extracted core, outside CI) the own low-gain band row fails: the least low-gain S21 over the band is 11.90 dB against 12 dB, while the specification's gain row, held in high gain, is met there. `signoff run signoff/lna.toml` ends in SIGNOFF OPEN, because the circuit fault stage_one_on_vdd is no longer caught by the model's row (0.46 dB at the fast corner against 0.5 dB) and stays in as a listed miss. The faults rfout_across_input, gl_on_d4 and bit4_unit_on_bit3 are caught. The cells' own configurations and the macro's end in SIGNOFF PASS, except lna_stage2, whose own gain row of 14 dB was set for the first release's tank and now reads 9.1 to 9.9 dB by design. The stretch drift row is missed (1.61 dB at the slow corner) and is printed as such. signoff/pending lists everything that stays open, with its reason.
 
 The model's population (`make population`, 5000 parts at each corner) trims every part within 0.32 dB of G_NOM, with 100 % yield on the gain, trim and drift limits.
 
